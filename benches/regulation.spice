@@ -36,6 +36,8 @@ let ripple_mv = 1000 * (vout_max - vout_min)
 let iin_ua = 1e6 * iin_avg
 let ictl_ua = 1e6 * ictl_avg
 
+print vout_mean_v ripple_mv iin_ua ictl_ua
+
 * bursts: rising edges of DET in the window, counted on a uniform grid
 linearize v(xdut.det)
 let stop_level = v(xdut.det) gt 0.5
@@ -44,8 +46,7 @@ let first = floor(samples / 3)
 let now = stop_level[first + 1, samples - 1]
 let before = stop_level[first, samples - 2]
 let bursts = mean(now gt before) * length(now)
-
-print vout_mean_v ripple_mv iin_ua ictl_ua bursts
+print bursts
 
 setplot tran1
 set wr_singlescale

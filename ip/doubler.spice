@@ -1,0 +1,28 @@
+.subckt doubler VIN VOUT VSS PH1 PH2
+* flying capacitors, 1.94 pF each
+XC1 TOP1 PH1 cap_cmim w=36u l=36u
+XC2 TOP2 PH2 cap_cmim w=36u l=36u
+* bottom plate to substrate, about 5% of the mim plus the plate strap
+CB1 PH1 VSS 100f
+CB2 PH2 VSS 100f
+
+* charge switches, l=0.5u keeps vt near long channel at ss and 0 c
+XN1 TOP1 TOP2 VIN VSS sg13_lv_nmos w=2u l=0.5u m=6
+XN2 TOP2 TOP1 VIN VSS sg13_lv_nmos w=2u l=0.5u m=6
+
+* transfer switches, each in its own well
+XP1 TOP1 TOP2 VOUT WELL1 sg13_lv_pmos w=4u l=0.5u m=6
+XP2 TOP2 TOP1 VOUT WELL2 sg13_lv_pmos w=4u l=0.5u m=6
+
+* well selection, higher of top plate and vout
+XW1A WELL1 VOUT TOP1 WELL1 sg13_lv_pmos w=0.5u l=0.5u
+XW1B WELL1 TOP1 VOUT WELL1 sg13_lv_pmos w=0.5u l=0.5u
+XW2A WELL2 VOUT TOP2 WELL2 sg13_lv_pmos w=0.5u l=0.5u
+XW2B WELL2 TOP2 VOUT WELL2 sg13_lv_pmos w=0.5u l=0.5u
+
+* wire loads
+CT1 TOP1 VSS 15f
+CT2 TOP2 VSS 15f
+CW1 WELL1 VSS 5f
+CW2 WELL2 VSS 5f
+.ends doubler

@@ -15,10 +15,18 @@ XP1 TOP1 TOP2 VOUT WELL1 sg13_lv_pmos w=4u l=0.5u m=6
 XP2 TOP2 TOP1 VOUT WELL2 sg13_lv_pmos w=4u l=0.5u m=6
 
 * well selection, higher of top plate and vout
-XW1A WELL1 VOUT TOP1 WELL1 sg13_lv_pmos w=0.5u l=0.5u
-XW1B WELL1 TOP1 VOUT WELL1 sg13_lv_pmos w=0.5u l=0.5u
-XW2A WELL2 VOUT TOP2 WELL2 sg13_lv_pmos w=0.5u l=0.5u
-XW2B WELL2 TOP2 VOUT WELL2 sg13_lv_pmos w=0.5u l=0.5u
+XW1A WELL1 VOUT TOP1 WELL1 sg13_lv_pmos w=2u l=0.5u
+XW2A WELL2 VOUT TOP2 WELL2 sg13_lv_pmos w=2u l=0.5u
+* wide, vout is only 0.1 to 0.35 v above the plate in the charge phase
+XW1B WELL1 TOP1 VOUT WELL1 sg13_lv_pmos w=4u l=0.5u
+XW2B WELL2 TOP2 VOUT WELL2 sg13_lv_pmos w=4u l=0.5u
+* ties the well to its plate through the transfer phase, gate on the low plate
+XW1C WELL1 TOP2 TOP1 WELL1 sg13_lv_pmos w=2u l=0.5u
+XW2C WELL2 TOP1 TOP2 WELL2 sg13_lv_pmos w=2u l=0.5u
+* The wells lag plate edges of 0.2 ns at ff, so a small mim couples each well to its plate.
+* Larger couples the falling edge too far below vout.
+XCW1 TOP1 WELL1 cap_cmim w=6u l=6u
+XCW2 TOP2 WELL2 cap_cmim w=6u l=6u
 
 * wire loads
 CT1 TOP1 VSS 15f

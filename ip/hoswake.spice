@@ -1,7 +1,7 @@
 .subckt hoswake VIN VOUT VSS VCTL EN VREF TRIP
 Xgate VIN VCTL VSS EN VSW ENB powergate
-Xring VSW VSS EN DET CK RUN ring_osc
-Xphase VSW VSS CK RUN P1 P2 nonoverlap
+Xring VSW VSS EN DET CK RUN TAP ring_osc
+Xphase VSW VSS CK RUN P1 P2 TAP nonoverlap
 Xbuf1 VSW VSS ENB P1 PH1 taper
 Xbuf2 VSW VSS ENB P2 PH2 taper
 Xcore VIN VOUT VSS PH1 PH2 VREF EN ENB DET core
@@ -15,6 +15,7 @@ Cenb ENB VSS 15f
 Cen EN VSS 10f
 Cp1 P1 VSS 3f
 Cp2 P2 VSS 3f
+Ctap TAP VSS 3f
 Cph1 PH1 VSS 20f
 Cph2 PH2 VSS 20f
 Ctrip TRIP VSS 10f

@@ -3,10 +3,11 @@
 XNI ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XPI ENB EN VCTL VCTL sg13_lv_pmos w=1u l=0.13u
 
-* header, 32 um so the plate edges droop VSW under 30 mV with the local cap
+* header, 32 um refills the reservoir between plate edges
 XPH VSW ENB VIN VIN sg13_lv_pmos w=4u l=0.13u ng=2 m=8
 
-* local reservoir for the buffer edge currents, 5.4 pF
-XCR VSW VSS cap_cmim w=60u l=60u
+* local reservoir for the plate edges, 17 pF
+XCR1 VSW VSS cap_cmim w=75u l=75u
+XCR2 VSW VSS cap_cmim w=75u l=75u
 * bottom plate on VSS, so its parasitic adds to the reservoir
 .ends powergate

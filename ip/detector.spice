@@ -1,0 +1,90 @@
+.subckt detector VOUT VSS VREF EN ENB DET
+* divider, 10 units of 544 kOhm over 1000 um2, tap at 0.30
+XR1 BOT D1 VSS rhigh w=0.5u l=200u
+XR2 D1 D2 VSS rhigh w=0.5u l=200u
+XR3 D2 TAP VSS rhigh w=0.5u l=200u
+XR4 TAP D4 VSS rhigh w=0.5u l=200u
+XR5 D4 D5 VSS rhigh w=0.5u l=200u
+XR6 D5 D6 VSS rhigh w=0.5u l=200u
+XR7 D6 D7 VSS rhigh w=0.5u l=200u
+XR8 D7 D8 VSS rhigh w=0.5u l=200u
+XR9 D8 D9 VSS rhigh w=0.5u l=200u
+XR10 D9 VOUT VSS rhigh w=0.5u l=200u
+* wide so its on-resistance moves the level by under 1 mV
+XNDIV BOT EN VSS VSS sg13_lv_nmos w=4u l=0.13u
+
+* lead across the upper leg, about balanced against the tap load at tt
+XCLEAD TAP VOUT cap_cmim w=7u l=7u
+* bottom plate on VOUT keeps its parasitic off the tap
+CLEADB VOUT VSS 5f
+
+* bias from VOUT, about 90 nA at slow
+XPB PBIAS PBIAS VOUT VOUT sg13_lv_pmos w=1u l=2u m=5
+XRB1 PBIAS B1 VSS rhigh w=0.5u l=200u
+XRB2 B1 B2 VSS rhigh w=0.5u l=200u
+XRB3 B2 B3 VSS rhigh w=0.5u l=200u
+XRB4 B3 B4 VSS rhigh w=0.5u l=200u
+XRB5 B4 B5 VSS rhigh w=0.5u l=200u
+XRB6 B5 BBOT VSS rhigh w=0.5u l=200u
+XNBIAS BBOT EN VSS VSS sg13_lv_nmos w=1u l=0.13u
+
+* input stage, 2.4 times the bias
+XPT TAIL PBIAS VOUT VOUT sg13_lv_pmos w=1u l=2u m=12
+* 20 um2 each for matching, wells on the tail for headroom
+XP1 MIRROR TAP TAIL TAIL sg13_lv_pmos w=10u l=2u
+XP2 OUT1 VREF TAIL TAIL sg13_lv_pmos w=10u l=2u
+* 40 um2 each for matching
+XN1 MIRROR MIRROR VSS VSS sg13_lv_nmos w=6.3u l=6.3u
+XN2 OUT1 MIRROR VSS VSS sg13_lv_nmos w=6.3u l=6.3u
+* OUT1 is held within tens of mV of MIRROR, so the slow load gates never have to swing.
+* The resistor carries no current at balance and adds no offset. A gain near 7 keeps the second stage offset under 2 mV at VOUT.
+XRG OUT1 MIRROR VSS rhigh w=0.5u l=400u
+
+* hysteresis, 7% more width on the reference side while DET is high
+XPHS HYS DETB TAIL TAIL sg13_lv_pmos w=1u l=0.13u
+XPH OUT1 VREF HYS TAIL sg13_lv_pmos w=0.7u l=2u
+
+* second stage, OUT1 against MIRROR so its threshold tracks the loads
+XPT2 TAIL2 PBIAS VOUT VOUT sg13_lv_pmos w=1u l=2u m=10
+XP3 SENSE2 OUT1 TAIL2 TAIL2 sg13_lv_pmos w=2u l=1u
+XP4 OUT2 MIRROR TAIL2 TAIL2 sg13_lv_pmos w=2u l=1u
+* 2 um2 each, their offset is divided by the first stage gain
+XN3 SENSE2 SENSE2 VSS VSS sg13_lv_nmos w=1u l=2u
+XN4 OUT2 SENSE2 VSS VSS sg13_lv_nmos w=1u l=2u
+
+* third stage, same W/L and current as XN4, so it switches near SENSE2
+XN5 OUT3 OUT2 VSS VSS sg13_lv_nmos w=0.5u l=1u
+XP6 OUT3 PBIAS VOUT VOUT sg13_lv_pmos w=1u l=2u m=5
+
+* lockout on the EN rail, releases near 0.65 V
+* Below about 0.55 V at ss the starved stages have no defined state, so LOW holds DET low from 0 V.
+XPU LOW VOUT EN EN sg13_lv_pmos w=0.15u l=2u
+XNU LOW VOUT LOWS VSS sg13_lv_nmos w=0.15u l=2u
+* diode raises the release at ss, where the comparator needs more supply
+XND LOWS LOWS VSS VSS sg13_lv_nmos w=0.5u l=0.5u
+
+* output NOR, ENB and LOW hold DET low
+XPN1 NOR1 ENB VOUT VOUT sg13_lv_pmos w=1u l=0.13u
+XPN2 NOR2 LOW NOR1 VOUT sg13_lv_pmos w=1u l=0.13u
+XPN3 DET OUT3 NOR2 VOUT sg13_lv_pmos w=1u l=0.13u
+XNN1 DET ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XNN2 DET LOW VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XNN3 DET OUT3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XNI DETB DET VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XPI DETB DET VOUT VOUT sg13_lv_pmos w=1u l=0.13u
+
+* wire loads
+CTAP TAP VSS 3f
+CTAIL TAIL VSS 3f
+CMIRROR MIRROR VSS 2f
+COUT1 OUT1 VSS 2f
+COUT2 OUT2 VSS 2f
+COUT3 OUT3 VSS 2f
+CHYS HYS VSS 1f
+CTAIL2 TAIL2 VSS 1f
+CSENSE2 SENSE2 VSS 1f
+CDETB DETB VSS 1f
+CLOW LOW VSS 1f
+CLOWS LOWS VSS 1f
+CPBIAS PBIAS VSS 2f
+.ends detector

@@ -73,39 +73,43 @@ let rises1 = high1[1, points - 1] * (1 - high1[0, points - 2])
 let rises2 = high2[1, points - 1] * (1 - high2[0, points - 2])
 let count1 = mean(rises1) * (points - 1)
 let count2 = mean(rises2) * (points - 1)
-let min_p1_ns = 0
-let min_p2_ns = 0
-if count1 gt 0.5
-  let min_p1_ns = 1e3
-  let k = 1
-  while k le count1
-    meas tran up when v(p1)=$&half rise=$&k
-    meas tran down when v(p1)=$&half fall=$&k
-    let width = 1e9 * (down - up)
-    if width lt min_p1_ns
-      let min_p1_ns = width
-    end
-    let k = k + 1
+let widths = vector(2)
+let phase = 0
+while phase lt 2
+  if phase eq 0
+    let wave = v(p1)
+    let count = count1
+  else
+    let wave = v(p2)
+    let count = count2
   end
-end
-if count2 gt 0.5
-  let min_p2_ns = 1e3
-  let k = 1
-  while k le count2
-    meas tran up when v(p2)=$&half rise=$&k
-    meas tran down when v(p2)=$&half fall=$&k
-    let width = 1e9 * (down - up)
-    if width lt min_p2_ns
-      let min_p2_ns = width
+  let least = 0
+  if count gt 0.5
+    let least = 1e3
+    let k = 1
+    while k le count
+      meas tran up when wave=$&half rise=$&k
+      meas tran down when wave=$&half fall=$&k
+      let width = 1e9 * (down - up)
+      if width lt least
+        let least = width
+      end
+      let k = k + 1
     end
-    let k = k + 1
   end
+  let widths[phase] = least
+  let phase = phase + 1
 end
+let min_p1_ns = widths[0]
+let min_p2_ns = widths[1]
+
+* shortest pulse against half the running period
+let phase_pct = 100 * min(min_p1_ns, min_p2_ns) / (0.5 * period_ns)
 
 * rest after the last stop
 meas tran p1_rest_v find v(p1) at=5533n
 meas tran p2_rest_v find v(p2) at=5533n
 
-print period_ns dead_12_ns dead_21_ns dead_ns dead_pct overlap_v count1 count2 min_p1_ns min_p2_ns p1_rest_v p2_rest_v
+print period_ns dead_12_ns dead_21_ns dead_ns dead_pct overlap_v count1 count2 min_p1_ns min_p2_ns phase_pct p1_rest_v p2_rest_v
 .endc
 .end

@@ -1,0 +1,51 @@
+hoswake power-good held through regulation, clock phase swept
+.include ip/core.spice
+.include ip/hoswake.spice
+
+* sources through their real impedances
+vsupply vin_src 0 {vdd}
+rsupply vin_src vin 10
+vctlsrc vctl 0 {vctl}
+venable en_src 0 pwl(0 0 100n 0 101n {vctl})
+renable en_src en 1k
+vrefsrc vref_src 0 0.3
+rref vref_src vref 50k
+vclock clk_src 0 pulse(0 {vctl} {37n + clkphase} 1n 1n 124n 250n)
+rclock clk_src clk 1k
+cclock clk 0 5f
+
+xdut vin vout 0 vctl en vref trip hoswake
+iload vout 0 {iload}
+
+* power-good controller in icarus
+.model ctl_in adc_bridge(in_low={vctl/2} in_high={vctl/2})
+.model ctl_out dac_bridge(out_low=0 out_high={vctl} t_rise=1n t_fall=1n)
+.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pgood.vvp"]
+abridge_in [clk en trip] [dclk den dtrip] ctl_in
+acontroller [dclk den dtrip] [dpgood] controller
+abridge_out [dpgood] [pgood] ctl_out
+rpgood pgood 0 1meg
+
+.ic v(vout)=1.0
+
+.control
+set num_threads=1
+save vout pgood
+tran 0.2n 15u 0 0.5n
+
+* falls of pgood after its first rise
+let pgood_drops = 99
+let first_high = 0
+meas tran first_high when v(pgood)=0.6 rise=1
+let pgood_rise_us = 1e6 * first_high
+if first_high gt 0
+  linearize v(pgood)
+  let high = v(pgood) gt 0.6
+  let points = length(high)
+  let falls = high[0, points - 2] * (1 - high[1, points - 1])
+  let pgood_drops = mean(falls) * (points - 1)
+  let pgood_rise_us = tran1.pgood_rise_us
+end
+print pgood_drops pgood_rise_us
+.endc
+.end

@@ -1,7 +1,7 @@
 hoswake nonoverlap phases, dead time and stop timing
 
 * supply, enable and stop through their real impedances
-* The supply ramps from 0 V as VSW does behind the power gate. A supply present at
+* the supply ramps from 0 V as VSW does behind the power gate. A supply present at
 * the operating point lets the solver settle on the balanced state of the ring.
 vsupply vsw_src 0 pwl(0 0 2n {vdd})
 rsupply vsw_src vsw_r 10
@@ -13,7 +13,7 @@ vbufenable enb_src 0 0
 rbufenable enb_src enb 1k
 
 * stop after runs of 150 ns plus 2.7 ns per cycle, each followed by 100 ns of rest
-* The 20 stops fall at spread points of the running period at every corner.
+* the 20 stops fall at spread points of the running period at every corner.
 vstop stop_src 0 pwl(0 0 161.00n 0 162.00n 1.0 261.00n 1.0 262.00n 0 414.70n 0 415.70n 1.0
 + 514.70n 1.0 515.70n 0 671.10n 0 672.10n 1.0 771.10n 1.0 772.10n 0 930.20n 0 931.20n 1.0
 + 1030.20n 1.0 1031.20n 0 1192.00n 0 1193.00n 1.0 1292.00n 1.0 1293.00n 0

@@ -1,7 +1,7 @@
 hoswake ring oscillator, running frequency and rest state
 
 * supply, enable and stop through their real impedances
-* The supply ramps from 0 V as VSW does behind the power gate. A supply present at
+* the supply ramps from 0 V as VSW does behind the power gate. A supply present at
 * the operating point lets the solver settle on the balanced state of the ring.
 vsupply vsw_src 0 pwl(0 0 2n {vdd})
 rsupply vsw_src vsw_r 10

@@ -37,7 +37,7 @@ XP2 OUT1 VREF TAIL TAIL sg13_lv_pmos w=10u l=2u
 XN1 MIRROR MIRROR VSS VSS sg13_lv_nmos w=6.3u l=6.3u
 XN2 OUT1 MIRROR VSS VSS sg13_lv_nmos w=6.3u l=6.3u
 * OUT1 is held within tens of mV of MIRROR, so the slow load gates never have to swing.
-* The resistor carries no current at balance and adds no offset. A gain near 7 keeps the second stage offset under 2 mV at VOUT.
+* the resistor carries no current at balance and adds no offset. A gain near 7 keeps the second stage offset under 2 mV at VOUT.
 XRG OUT1 MIRROR VSS rhigh w=0.5u l=400u
 
 * hysteresis, 7% more width on the reference side while DET is high
@@ -57,7 +57,7 @@ XN5 OUT3 OUT2 VSS VSS sg13_lv_nmos w=0.5u l=1u
 XP6 OUT3 PBIAS VOUT VOUT sg13_lv_pmos w=1u l=2u m=5
 
 * lockout on the EN rail, releases near 0.65 V
-* Below about 0.55 V at ss the starved stages have no defined state, so LOW holds DET low from 0 V.
+* below about 0.55 V at ss the starved stages have no defined state, so LOW holds DET low from 0 V.
 XPU LOW VOUT EN EN sg13_lv_pmos w=0.15u l=2u
 XNU LOW VOUT LOWS VSS sg13_lv_nmos w=0.15u l=2u
 * diode raises the release at ss, where the comparator needs more supply

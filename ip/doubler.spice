@@ -23,8 +23,8 @@ XW2B WELL2 TOP2 VOUT WELL2 sg13_lv_pmos w=4u l=0.5u
 * ties the well to its plate through the transfer phase, gate on the low plate
 XW1C WELL1 TOP2 TOP1 WELL1 sg13_lv_pmos w=2u l=0.5u
 XW2C WELL2 TOP1 TOP2 WELL2 sg13_lv_pmos w=2u l=0.5u
-* The wells lag plate edges of 0.2 ns at ff, so a small mim couples each well to its plate.
-* Larger couples the falling edge too far below vout.
+* the wells lag plate edges of 0.2 ns at ff, so a small mim couples each well to its plate.
+* larger couples the falling edge too far below vout.
 XCW1 TOP1 WELL1 cap_cmim w=6u l=6u
 XCW2 TOP2 WELL2 cap_cmim w=6u l=6u
 

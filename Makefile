@@ -23,7 +23,7 @@ unit:
 
 signoff: build
 	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config || status=1; \
+	  signoff run $$config -v || status=1; \
 	done; \
 	echo "--- signoff/pending"; cat signoff/pending; \
 	exit $$status

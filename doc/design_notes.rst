@@ -48,8 +48,8 @@ Departures from the architecture
    * - detector
      - The loop delay is 36 to 48 ns against 20 to 25 ns in the ripple budget.
      - Matching and speed trade at about 1 uA of comparator current. The
-       ripple row is met at every corner with this delay (65.6 mV worst, at
-       fast, 0.9 V and 5 uA), so the budget figure was not pursued further.
+       ripple row is met at every corner with this delay (68.0 mV worst, at
+       tt, 0.9 V and 5 uA), so the budget figure was not pursued further.
    * - doubler
      - Each well has a third selection PMOS, gated by the opposite top plate,
        and a 6 x 6 um cap_cmim from its top plate.
@@ -129,6 +129,11 @@ Design failures
    * - ls_det
      - 191 nA from VCTL at tt with a 30 um load.
      - 50 um load: at most 142 nA at fast.
+   * - pump bench
+     - The loop variable of the bench was named ``run``, which is also a net
+       of the clock chain, so the control loop read a node voltage and the
+       held levels never changed.
+     - The variable is named ``pass``.
    * - doubler
      - The wells were forward-biased by up to 0.50 V at fast (pump bench),
        from the well lag described above.
@@ -232,5 +237,6 @@ The shares below are estimates.
      - 100 %
      - 40 seeds at tt
 
-The second stage takes the largest share, unlike the budget, because its
-devices are small to keep the loop delay down.
+The total is above the 6 mV design target and inside the 8 mV limit. The
+second stage takes the largest share, unlike the budget, because its devices
+are small to keep the loop delay down.

@@ -94,9 +94,11 @@ Cases of the second reading
      - A TRIP high sets a flop at once, ahead of the synchroniser, and only a
        clock edge with TRIP low clears it, so a cycle counts as low only if
        TRIP stayed low throughout.
-     - wakeup bench (PGOOD high at the end); a row that holds PGOOD through
-       regulation with the clock phase swept is not built yet and is listed
-     - PGOOD high at the end of the wake-up at every corner
+     - pgood_hold bench, row pgood_hold, at four clock phases a quarter
+       period apart. A run at slow with the catch flop taken out also gave
+       no drop, because the overshoot above the upper trip keeps each TRIP
+       high longer than a clock period in this design.
+     - no drop at any corner or phase
    * - 2
      - With RUN in both NAND gates, a stop request in the CK-low half ends P2
        at once, and a restart with CK low starts a runt P2.

@@ -37,11 +37,12 @@ estimated wire loads and MIM bottom-plate parasitics.
 
 ## Results
 
-The figures were made by `.ci/run` on a clean clone (the `signoff run
-signoff/hoswake.toml` inside it, read from its `spec/values.csv`). Corners are
+The figures were made by `.ci/run` on a clean clone of commit c02abb0 (the
+`signoff run signoff/hoswake.toml` inside it, read from its
+`spec/values.csv`). Corners are
 tt (0.75 V, 27 C), slow (ss, 0.65 V, 0 C, wcs passives) and fast (ff, 0.9 V,
 85 C, bcs passives). Where a row runs at several input and load points, the
-worst figure of each corner is given. Every figure is from the schematic.
+worst figure of each corner is given, or the range for a row with two limits. Every figure is from the schematic.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
@@ -75,6 +76,13 @@ The project adds rows of its own for the block budgets of the architecture.
 | vsw_droop (mV) | at most 30 | 11.6 | 3.4 | 22.3 | met |
 | stop_phase (%) | at least 90 | 95.5 | 90.5 | 98.2 | met |
 | pgood_hold (drops), 0.65 V and 5 uA, four clock phases | 0 | 0 | 0 | 0 | met |
+| ring_rest (V), CK after a stop | at most 0.05 | 1.1e-6 | 1.6e-6 | 9.2e-6 | met |
+| plates_off (V), PH1 and PH2 in power-down | at most 0.05 | 2.0e-8 | 3.0e-9 | 2.4e-7 | met |
+
+The pgood_hold bench starts from a charged output, and its operating point
+converges only through ngspice's transient fallback, which the sign-off run
+notes. In `signoff sim signoff/hoswake.toml pgood_hold --corner slow`, PGOOD rose
+2.9 to 3.1 us into the run at every clock phase.
 
 ## Running
 

@@ -122,9 +122,9 @@ Design failures
        DET tripped at 0.97 V on slow ramps at ss.
      - 7 x 7 um, close to balance with the tap load.
    * - detector
-     - A faster variant (one resistor unit, 0.5/0.5 um second-stage loads)
+     - A faster variant (a 0.5 x 200 um resistor and 0.5/0.5 um second-stage loads)
        had a 40-seed sigma of about 25 mV.
-     - 1/2 um second-stage loads and two resistor units: 6.6 mV, at the cost
+     - 1/2 um second-stage loads and a resistor twice as long: 6.6 mV, at the cost
        of about 15 ns of delay.
    * - ls_det
      - 191 nA from VCTL at tt with a 30 um load.

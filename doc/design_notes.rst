@@ -200,6 +200,36 @@ bottom plate would hold the well at VOUT in that phase, but it would tie the
 well to an empty output during start-up and forward-bias the plate side
 instead.
 
+Device stress
+-------------
+
+The pump bench prints vstress_v, the largest voltage across any pair of
+doubler nodes. It is 1.32 V at tt, 1.17 V at slow and 1.64 V at fast, so the
+fast figure is above the 1.32 V rating of the thin-oxide devices. A run of
+the bench at fast with each pair printed
+(``signoff sim signoff/hoswake.toml pump --corner fast``) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pair
+     - start from 0 V
+     - 0.99 V held
+   * - top plate to VSS (NMOS drain to bulk)
+     - 1.64 V
+     - 1.50 V
+   * - top plate to VOUT (PMOS drain to source)
+     - 1.47 V
+     - 0.66 V
+   * - top plate to top plate (gate to drain)
+     - 0.85 V
+     - 0.85 V
+
+Every gate stays under 0.9 V. The top plates sit 1.5 V above the substrate
+in regulation at 0.9 V, across the reverse-biased drain junction of the
+NMOS switch. The PMOS switch carries up to 1.47 V from drain to source only
+while VOUT starts from 0 V.
+
 Mismatch budget
 ---------------
 

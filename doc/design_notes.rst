@@ -225,10 +225,13 @@ the bench at fast with each pair printed
      - 0.85 V
      - 0.85 V
 
-Every gate stays under 0.9 V. The top plates sit 1.5 V above the substrate
-in regulation at 0.9 V, across the reverse-biased drain junction of the
-NMOS switch. The PMOS switch carries up to 1.47 V from drain to source only
-while VOUT starts from 0 V.
+The plate-to-plate voltage, which is the gate-to-drain voltage of the
+switches, stays under 0.86 V. The top plates sit 1.5 V above the substrate in
+regulation at 0.9 V, across the reverse-biased drain junction of the NMOS
+switch. The top-plate-to-VOUT pair reaches 1.47 V only while VOUT starts from
+0 V. It appears from drain to source of the PMOS switch and from gate to
+source of the well-selection PMOS gated by VOUT, so those oxides see more
+than their rating for the first cycles of a start.
 
 Mismatch budget
 ---------------

@@ -63,20 +63,14 @@ while pass lt 4
   let top2 = v(xpump.top2)
   let well1 = v(xpump.well1)
   let well2 = v(xpump.well2)
-  let bias = vecmax(top1 - well1)
-  let bias = bias + (vecmax(top2 - well2) - bias) * (vecmax(top2 - well2) gt bias)
-  let bias = bias + (vecmax(v(vout) - well1) - bias) * (vecmax(v(vout) - well1) gt bias)
-  let bias = bias + (vecmax(v(vout) - well2) - bias) * (vecmax(v(vout) - well2) gt bias)
-  let bias = bias + (vecmax(-top1) - bias) * (vecmax(-top1) gt bias)
-  let bias = bias + (vecmax(-top2) - bias) * (vecmax(-top2) gt bias)
-  let const.forward = const.forward + (bias - const.forward) * (bias gt const.forward)
+  let bias = max(vecmax(top1 - well1), vecmax(top2 - well2))
+  let bias = max(bias, max(vecmax(v(vout) - well1), vecmax(v(vout) - well2)))
+  let bias = max(bias, max(vecmax(-top1), vecmax(-top2)))
+  let const.forward = max(const.forward, bias)
 
-  let across = vecmax(abs(top1 - top2))
-  let across = across + (vecmax(top1) - across) * (vecmax(top1) gt across)
-  let across = across + (vecmax(top2) - across) * (vecmax(top2) gt across)
-  let across = across + (vecmax(abs(top1 - v(vout))) - across) * (vecmax(abs(top1 - v(vout))) gt across)
-  let across = across + (vecmax(abs(top2 - v(vout))) - across) * (vecmax(abs(top2 - v(vout))) gt across)
-  let const.stress = const.stress + (across - const.stress) * (across gt const.stress)
+  let across = max(vecmax(abs(top1 - top2)), max(vecmax(top1), vecmax(top2)))
+  let across = max(across, max(vecmax(abs(top1 - v(vout))), vecmax(abs(top2 - v(vout)))))
+  let const.stress = max(const.stress, across)
 
   if pass gt 0
     meas tran held avg vhold#branch from=1u to=2u
@@ -92,10 +86,7 @@ while pass lt 4
     let gate_n2 = vecmax((top1 - v(vin)) * window) - vtn
     let gate_p1 = vecmax((top1 - top2) * window) - vtp
     let gate_p2 = vecmax((top2 - top1) * window) - vtp
-    let least = gate_n1
-    let least = least + (gate_n2 - least) * (gate_n2 lt least)
-    let least = least + (gate_p1 - least) * (gate_p1 lt least)
-    let least = least + (gate_p2 - least) * (gate_p2 lt least)
+    let least = min(min(gate_n1, gate_n2), min(gate_p1, gate_p2))
     let const.drive = least
   end
   let pass = pass + 1

@@ -37,7 +37,7 @@ estimated wire loads and MIM bottom-plate parasitics.
 
 ## Results
 
-The figures were made by `.ci/run` on a clean clone of commit c02abb0 (the
+The figures were made by `.ci/run` on a clean clone of commit f2d6d4b (the
 `signoff run signoff/hoswake.toml` inside it, read from its
 `spec/values.csv`). Corners are
 tt (0.75 V, 27 C), slow (ss, 0.65 V, 0 C, wcs passives) and fast (ff, 0.9 V,

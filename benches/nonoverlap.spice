@@ -7,7 +7,7 @@ vsupply vsw_src 0 pwl(0 0 2n {vdd})
 rsupply vsw_src vsw_r 10
 vsense vsw_r vsw 0
 csupply vsw 0 5p
-venable en_src 0 pwl(0 0 10n 0 11n 1.2)
+venable en_src 0 pwl(0 0 10n 0 11n {vctl})
 renable en_src en 1k
 vbufenable enb_src 0 0
 rbufenable enb_src enb 1k

@@ -7,7 +7,7 @@ vsupply vsw_src 0 pwl(0 0 2n {vdd})
 rsupply vsw_src vsw_r 10
 vsense vsw_r vsw 0
 csupply vsw 0 5p
-venable en_src 0 pwl(0 0 10n 0 11n 1.2)
+venable en_src 0 pwl(0 0 10n 0 11n {vctl})
 renable en_src en 1k
 vstop stop_src 0 pwl(0 0 800n 0 801n 1.0 1000n 1.0 1001n 0)
 rstop stop_src stop 1k

@@ -17,12 +17,19 @@ xring vsw 0 en stop ck run tap ring_osc
 xphase vsw 0 ck run p1 p2 tap nonoverlap
 xbuf1 vsw 0 enb p1 ph1 taper
 xbuf2 vsw 0 enb p2 ph2 taper
-xpump vin vout 0 ph1 ph2 doubler
+* the detector of the core is held off
+vref vref_src 0 0.3
+rref vref_src vref 50k
+vdetoff detoff_src 0 0
+rdetoff detoff_src detoff 1k
+rdeton vctl deton 1k
+xcore vin vout 0 ph1 ph2 vref detoff deton det core
 
 * output: free on the output capacitor first, then held
+.param holding=0 vheld=0
 xcap vout 0 outcap
-vhold hold 0 0.5
-rhold hold vout 1e12
+vhold hold 0 {vheld}
+rhold hold vout {10 + (1 - holding) * 1e12}
 
 * threshold replicas at 100 na per square, bodies as in the switches
 vreplica rail 0 1.5
@@ -31,49 +38,83 @@ xrep_n nrep nrep vin 0 sg13_lv_nmos w=2u l=0.5u m=6
 ireplica_p prep 0 {4.8u}
 xrep_p prep prep rail rail sg13_lv_pmos w=4u l=0.5u m=6
 
-.ic v(vout)=0
+.ic v(vout)={vheld}
 
 .control
 set num_threads=1
-save vin vout ph1 ph2 xpump.top1 xpump.top2 xpump.well1 xpump.well2 nrep prep vhold#branch
+save vin vout ph1 ph2 xcore.xpump.top1 xcore.xpump.top2 xcore.xpump.well1 xcore.xpump.well2 nrep prep vhold#branch
 
 * figures kept across runs in the constant plot
 setplot const
 let currents = vector(4)
 let forward = 0
 let stress = 0
+let oxide = vector(3) * 0
 let drive = 9
 
 * pass 0 starts from an empty output, passes 1 to 3 hold it
 let pass = 0
 while pass lt 4
-  if pass eq 1
-    alter rhold 10
-    alter vhold dc = 0.5
+  if pass eq 0
+    tran 0.1n 1u 0 0.2n
+  else
+    alterparam holding = 1
+    if pass eq 1
+      alterparam vheld = 0.5
+    end
+    if pass eq 2
+      alterparam vheld = 0.8
+    end
+    if pass eq 3
+      alterparam vheld = 0.99
+    end
+    reset
+    tran 0.1n 1u 0 0.2n
   end
-  if pass eq 2
-    alter vhold dc = 0.8
-  end
-  if pass eq 3
-    alter vhold dc = 0.99
-  end
-  tran 0.1n 2u 0 0.2n
 
-  let top1 = v(xpump.top1)
-  let top2 = v(xpump.top2)
-  let well1 = v(xpump.well1)
-  let well2 = v(xpump.well2)
-  let bias = max(vecmax(top1 - well1), vecmax(top2 - well2))
-  let bias = max(bias, max(vecmax(v(vout) - well1), vecmax(v(vout) - well2)))
-  let bias = max(bias, max(vecmax(-top1), vecmax(-top2)))
+  * the start counts while the output is below its regulated level, a hold
+  * from its enable, since re-enabling a charged output is a start too
+  if pass eq 0
+    let window = v(vout) le 1.0
+  else
+    let window = time ge 0
+  end
+  let outside = 10 * (1 - window)
+
+  let top1 = v(xcore.xpump.top1)
+  let top2 = v(xcore.xpump.top2)
+  let well1 = v(xcore.xpump.well1)
+  let well2 = v(xcore.xpump.well2)
+  let out = v(vout)
+  let supply = v(vin)
+  let bias = max(vecmax(top1 - well1 - outside), vecmax(top2 - well2 - outside))
+  let bias = max(bias, max(vecmax(out - well1 - outside), vecmax(out - well2 - outside)))
+  let bias = max(bias, max(vecmax(-top1 - outside), vecmax(-top2 - outside)))
   let const.forward = max(const.forward, bias)
 
-  let across = max(vecmax(abs(top1 - top2)), max(vecmax(top1), vecmax(top2)))
-  let across = max(across, max(vecmax(abs(top1 - v(vout))), vecmax(abs(top2 - v(vout)))))
+  let across = max(vecmax(abs(top1 - top2) - outside), max(vecmax(top1 - outside), vecmax(top2 - outside)))
+  let across = max(across, max(vecmax(abs(top1 - out) - outside), vecmax(abs(top2 - out) - outside)))
   let const.stress = max(const.stress, across)
 
+  * gate oxide: each gate against its source, drain and bulk
+  * charge switches: plate gates against the other plate, vin and the substrate
+  let charge = max(vecmax(abs(top1 - top2) - outside), max(vecmax(abs(top1 - supply) - outside), vecmax(abs(top2 - supply) - outside)))
+  let charge = max(charge, max(vecmax(abs(top1) - outside), vecmax(abs(top2) - outside)))
+  * transfer switches and clamps: plate or vout gates against plates, vout and wells
+  let transfer = max(vecmax(abs(top1 - top2) - outside), max(vecmax(abs(top1 - out) - outside), vecmax(abs(top2 - out) - outside)))
+  let transfer = max(transfer, max(vecmax(abs(top2 - well1) - outside), vecmax(abs(top1 - well2) - outside)))
+  let transfer = max(transfer, max(vecmax(abs(out - well1) - outside), vecmax(abs(out - well2) - outside)))
+  * well selection: vout and plate gates against plates, vout and wells
+  let select = max(vecmax(abs(out - well1) - outside), vecmax(abs(out - well2) - outside))
+  let select = max(select, max(vecmax(abs(top1 - well1) - outside), vecmax(abs(top2 - well2) - outside)))
+  let select = max(select, max(vecmax(abs(top1 - out) - outside), vecmax(abs(top2 - out) - outside)))
+  let select = max(select, max(vecmax(abs(top2 - well1) - outside), vecmax(abs(top1 - well2) - outside)))
+  let const.oxide[0] = max(const.oxide[0], charge)
+  let const.oxide[1] = max(const.oxide[1], transfer)
+  let const.oxide[2] = max(const.oxide[2], select)
+
   if pass gt 0
-    meas tran held avg vhold#branch from=1u to=2u
+    meas tran held avg vhold#branch from=0.5u to=1u
     let const.currents[pass] = 1e6 * held
   end
 
@@ -81,7 +122,7 @@ while pass lt 4
     let last = length(time) - 1
     let vtn = v(nrep)[last] - v(vin)[last]
     let vtp = 1.5 - v(prep)[last]
-    let window = time ge 1u
+    let window = time ge 0.5u
     let gate_n1 = vecmax((top2 - v(vin)) * window) - vtn
     let gate_n2 = vecmax((top1 - v(vin)) * window) - vtn
     let gate_p1 = vecmax((top1 - top2) * window) - vtp
@@ -98,6 +139,11 @@ let iout_099_ua = currents[3]
 let overdrive_v = drive
 let fwd_bias_v = forward
 let vstress_v = stress
+let vox_charge_v = oxide[0]
+let vox_transfer_v = oxide[1]
+let vox_select_v = oxide[2]
+let vox_v = max(max(oxide[0], oxide[1]), oxide[2])
 print iout_050_ua iout_080_ua iout_099_ua overdrive_v fwd_bias_v vstress_v
+print vox_v vox_charge_v vox_transfer_v vox_select_v
 .endc
 .end

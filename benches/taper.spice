@@ -17,7 +17,13 @@ rphase2 a2_src a2 1k
 xgate vin vctl 0 en vsw enb powergate
 xbuf1 vsw 0 enb a1 ph1 taper
 xbuf2 vsw 0 enb a2 ph2 taper
-xpump vin vout 0 ph1 ph2 doubler
+* the detector of the core is held off
+vref vref_src 0 0.3
+rref vref_src vref 50k
+vdetoff detoff_src 0 0
+rdetoff detoff_src detoff 1k
+rdeton vctl deton 1k
+xcore vin vout 0 ph1 ph2 vref detoff deton det core
 
 * output held at its regulated level
 vhold hold 0 1.0

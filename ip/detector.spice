@@ -14,9 +14,8 @@ XR10 D9 VOUT VSS rhigh w=0.5u l=200u
 XNDIV BOT EN VSS VSS sg13_lv_nmos w=4u l=0.13u
 
 * lead across the upper leg, about balanced against the tap load at tt
+* bottom plate on vout keeps its parasitic off the tap
 XCLEAD TAP VOUT cap_cmim w=7u l=7u
-* bottom plate on VOUT keeps its parasitic off the tap
-CLEADB VOUT VSS 5f
 
 * bias from VOUT, about 90 nA at slow
 XPB PBIAS PBIAS VOUT VOUT sg13_lv_pmos w=1u l=2u m=5
@@ -73,18 +72,4 @@ XNN3 DET OUT3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XNI DETB DET VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XPI DETB DET VOUT VOUT sg13_lv_pmos w=1u l=0.13u
 
-* wire loads
-CTAP TAP VSS 3f
-CTAIL TAIL VSS 3f
-CMIRROR MIRROR VSS 2f
-COUT1 OUT1 VSS 2f
-COUT2 OUT2 VSS 2f
-COUT3 OUT3 VSS 2f
-CHYS HYS VSS 1f
-CTAIL2 TAIL2 VSS 1f
-CSENSE2 SENSE2 VSS 1f
-CDETB DETB VSS 1f
-CLOW LOW VSS 1f
-CLOWS LOWS VSS 1f
-CPBIAS PBIAS VSS 2f
 .ends detector

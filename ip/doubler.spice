@@ -2,17 +2,22 @@
 * flying capacitors, 1.94 pF each
 XC1 TOP1 PH1 cap_cmim w=36u l=36u
 XC2 TOP2 PH2 cap_cmim w=36u l=36u
-* bottom plate to substrate, about 5% of the mim plus the plate strap
-CB1 PH1 VSS 100f
-CB2 PH2 VSS 100f
 
 * charge switches, l=0.5u keeps vt near long channel at ss and 0 c
 XN1 TOP1 TOP2 VIN VSS sg13_lv_nmos w=2u l=0.5u m=6
 XN2 TOP2 TOP1 VIN VSS sg13_lv_nmos w=2u l=0.5u m=6
 
 * transfer switches, each in its own well
-XP1 TOP1 TOP2 VOUT WELL1 sg13_lv_pmos w=4u l=0.5u m=6
-XP2 TOP2 TOP1 VOUT WELL2 sg13_lv_pmos w=4u l=0.5u m=6
+* 64 um keeps the high plate within 1.32 v of the substrate at ff, where it
+* sets the gate-to-bulk voltage of the opposite charge switch
+XP1 TOP1 TOP2 VOUT WELL1 sg13_lv_pmos w=4u l=0.5u m=16
+XP2 TOP2 TOP1 VOUT WELL2 sg13_lv_pmos w=4u l=0.5u m=16
+
+* start-up clamps, plate to an empty output
+* they hold the first plate edges within about 1 v of vout, which would
+* otherwise reach 1.45 v across the gates tied between plate and vout
+XD1 VOUT VOUT TOP1 WELL1 sg13_lv_pmos w=4u l=0.5u
+XD2 VOUT VOUT TOP2 WELL2 sg13_lv_pmos w=4u l=0.5u
 
 * well selection, higher of top plate and vout
 XW1A WELL1 VOUT TOP1 WELL1 sg13_lv_pmos w=2u l=0.5u
@@ -24,13 +29,7 @@ XW2B WELL2 TOP2 VOUT WELL2 sg13_lv_pmos w=4u l=0.5u
 XW1C WELL1 TOP2 TOP1 WELL1 sg13_lv_pmos w=2u l=0.5u
 XW2C WELL2 TOP1 TOP2 WELL2 sg13_lv_pmos w=2u l=0.5u
 * the wells lag plate edges of 0.2 ns at ff, so a small mim couples each well to its plate.
-* larger couples the falling edge too far below vout.
-XCW1 TOP1 WELL1 cap_cmim w=6u l=6u
-XCW2 TOP2 WELL2 cap_cmim w=6u l=6u
-
-* wire loads
-CT1 TOP1 VSS 15f
-CT2 TOP2 VSS 15f
-CW1 WELL1 VSS 5f
-CW2 WELL2 VSS 5f
+* 8 um for the extracted well; larger loads the plate and costs pump current at ss.
+XCW1 TOP1 WELL1 cap_cmim w=8u l=8u
+XCW2 TOP2 WELL2 cap_cmim w=8u l=8u
 .ends doubler

@@ -6,8 +6,8 @@ XPI ENB EN VCTL VCTL sg13_lv_pmos w=1u l=0.13u
 * header, 32 um refills the reservoir between plate edges
 XPH VSW ENB VIN VIN sg13_lv_pmos w=4u l=0.13u ng=2 m=8
 
-* local reservoir for the plate edges, 17 pF
-XCR1 VSW VSS cap_cmim w=75u l=75u
-XCR2 VSW VSS cap_cmim w=75u l=75u
+* local reservoir for the plate edges, 24 pF
+XCR1 VSW VSS cap_cmim w=90u l=90u
+XCR2 VSW VSS cap_cmim w=90u l=90u
 * bottom plate on VSS, so its parasitic adds to the reservoir
 .ends powergate

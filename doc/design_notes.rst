@@ -1,11 +1,13 @@
 Hoswake design notes
 ====================
 
-These notes keep each design failure met while the first transistor-level
-cut was built, with its cause and its fix, and the places where the circuit
-departs from the architecture. Every figure below was printed by
-``signoff sim signoff/hoswake.toml BENCH --corner CORNER`` on the schematic
-unless another run is named.
+These notes keep each design failure met while the macro was built, with its
+cause and its fix, and the places where the circuit departs from the
+architecture. Every figure below was printed by
+``signoff sim signoff/hoswake.toml BENCH --corner CORNER`` unless another run
+is named. Figures of the first cut come from its schematic with estimated
+wire loads. The rows and sections added with the drawn core come from the
+extracted core unless they name the schematic.
 
 Departures from the architecture
 --------------------------------
@@ -46,19 +48,26 @@ Departures from the architecture
        DET could rise. The lockout draws up to 58 nA from EN at fast, a load
        on the control domain beside ls_det.
    * - detector
-     - The loop delay is 36 to 48 ns against 20 to 25 ns in the ripple budget.
+     - The loop delay is 36 to 48 ns on the schematic and 37 to 50 ns
+       extracted, against 20 to 25 ns in the ripple budget.
      - Matching and speed trade at about 1 uA of comparator current. The
-       ripple row is met at every corner with this delay (68.0 mV worst, at
-       tt, 0.9 V and 5 uA), so the budget figure was not pursued further.
+       ripple row is met at every corner with this delay (77.9 mV worst with
+       the core extracted, at tt, 0.9 V and 5 uA), so the budget figure was
+       not pursued further.
    * - doubler
      - Each well has a third selection PMOS, gated by the opposite top plate,
-       and a 6 x 6 um cap_cmim from its top plate.
+       and an 8 x 8 um cap_cmim from its top plate.
      - The two cross-coupled selection devices leave the well floating while
        the plate is within a threshold of VOUT, and the well lagged the
        0.2 ns plate edges at ff by 0.5 V.
+   * - doubler
+     - A diode-connected PMOS in each well clamps its top plate to VOUT, and
+       the transfer switches are 16 x 4 um, not 6 x 4 um.
+     - Gate oxide: see the section on start-up oxide stress.
    * - powergate
-     - The local reservoir on VSW is 17 pF in two cap_cmim units.
+     - The local reservoir on VSW is 24 pF in two cap_cmim units.
      - With 5.4 pF the plate edges drooped VSW by 47 mV at fast against 30 mV.
+       The first cut had 17 pF; see the failure table.
 
 Design failures
 ---------------
@@ -137,8 +146,53 @@ Design failures
    * - doubler
      - The wells were forward-biased by up to 0.50 V at fast (pump bench),
        from the well lag described above.
-     - See the forward-bias attempts below. The figure is 0.309 V at slow
-       against 0.3 V and stays listed in signoff/pending.
+     - See the forward-bias attempts below.
+   * - doubler
+     - Gate oxide over its 1.32 V rating at fast: 1.45 V from a top plate to
+       VOUT during a start from 0 V, across the selection PMOS gated by VOUT,
+       and 1.50 V from the high top plate to the substrate in regulation,
+       across the gate of the opposite charge switch.
+     - Start-up clamps from each plate to VOUT and wider transfer switches.
+       The first plate edge after rest still reaches 1.50 V at fast; see the
+       section on start-up oxide stress.
+   * - pump bench
+     - The held passes started from the output's .ic of 0 V, and the 10 Ohm
+       hold lifted VOUT in about 3 ns. That step drove the wells, and the
+       0.309 V forward bias at slow came from it, not from the pump.
+     - Each held pass starts at its own level and is read from its enable.
+   * - pump bench
+     - With the core extracted, four passes of 2 us did not finish in 24
+       minutes at fast; each pass took about 8 minutes.
+     - Passes of 1 us, the held current averaged over the second half.
+   * - modes bench
+     - During the input ramp the ideal 5 uA sink pulled the empty output to
+       -0.21 V at slow, forward-biasing the output's junctions.
+     - The load fades linearly below 0.1 V, as a supplied domain's current
+       would.
+   * - powergate
+     - With the wider transfer switches and the core extracted, the taper
+       bench gave 30.8 mV of VSW droop at ff, 85 C and 0.9 V with wcs
+       passives (``make crossings``) against 30 mV, and 29.6 mV at fast
+       with a 19 pF reservoir.
+     - A reservoir of two 90 x 90 um units, 24 pF: 24.8 mV at fast and
+       23.2 mV at that crossing.
+   * - detector
+     - In the pgood_hold bench at slow, EN rises on a charged output and the
+       detector holds DET high for about 1.9 us while VOUT falls from 1.00
+       to 0.90 V, until its bias settles: PBIAS starts at VOUT and falls
+       through the 3.3 MOhm bias chain onto some 0.5 pF of gates (estimated
+       from their area). The pump then needs more than four clock cycles to
+       recover, and PGOOD drops once, 0.5 us after rising. Found by
+       ``signoff sim signoff/hoswake.toml pgood_hold --corner slow --at clkphase=0``;
+       the CI run gave one drop at each of the four clock phases at slow.
+     - Not mended. A faster bias start, such as a capacitor across the bias
+       chain that pulls PBIAS down when EN rises, needs the detector drawn
+       again; listed in signoff/pending.
+   * - core layout
+     - The first VSS strap between doubler and detector ran along the
+       detector's left edge on Metal2 and touched its VOUT line: LVS showed
+       VOUT shorted to VSS.
+     - Each strap is three boxes that touch only the two port boxes.
 
 Forward bias of the doubler wells
 ---------------------------------
@@ -192,22 +246,59 @@ phase generator was ready; the others ran with the macro's clock chain.
      - 0.318 V
      - 0.293 V
 
-The remaining bias at slow is VOUT over the well in the charge phase at
-0.99 V held. There the plate sits only 0.35 V below VOUT, so the VOUT-side
-PMOS is barely on while the coupling capacitor pulls the well down with the
-falling plate. The peak lasts under a nanosecond. A well tie gated by the
-bottom plate would hold the well at VOUT in that phase, but it would tie the
-well to an empty output during start-up and forward-bias the plate side
-instead.
+The first cut read the remaining bias at slow as VOUT over the well in the
+charge phase at 0.99 V held, where the plate sits only 0.35 V below VOUT and
+the coupling capacitor pulls the well down with the falling plate. It came
+from the bench instead, as the failure table says: the 10 Ohm hold lifted
+VOUT from 0 V at the start of each held pass. With the extremes of the held
+passes read from 0.1 us, the start-up clamps and the
+16 x 4 um transfer switches, the schematic gave 0.224 V at slow and 0.304 V
+at fast, both from the first plate edges of a start. The extracted core adds
+about 13 fF between the plates and 5.6 fF from each plate to the opposite
+well, and the first plate edge at fast then lifted a plate 0.329 V above its
+well, 23 ns into the start. The coupling capacitor was sized again on the
+extracted core, in copies of the pump deck of the
+``signoff sim signoff/hoswake.toml pump`` runs:
 
-Device stress
--------------
+.. list-table::
+   :header-rows: 1
 
-The pump bench prints vstress_v, the largest voltage across any pair of
-doubler nodes. It is 1.32 V at tt, 1.17 V at slow and 1.64 V at fast, so the
-fast figure is above the 1.32 V rating of the thin-oxide devices. A run of
-the bench at fast with each pair printed
-(``signoff sim signoff/hoswake.toml pump --corner fast``) gave:
+   * - well coupling
+     - fast
+     - slow
+     - iout at 0.99 V, slow
+   * - 6 x 6 um, as on the schematic
+     - 0.329 V
+     - 0.212 V
+     - 14.1 uA
+   * - 7 x 7 um, start only
+     - 0.299 V
+     - not run
+     - not run
+   * - 8 x 8 um (kept)
+     - 0.270 V
+     - 0.211 V
+     - 13.2 uA
+   * - 9 x 9 um
+     - 0.243 V
+     - 0.221 V
+     - 12.8 uA
+   * - 6 x 6 um, VOUT-gated selection PMOS 4/0.5 um, start only
+     - 0.330 V
+     - not run
+     - not run
+
+A larger capacitor loads each plate, so it trades forward bias at fast
+against pump current at slow; 8 x 8 um leaves about 10 % of margin on both.
+
+Start-up oxide stress
+---------------------
+
+The thin-oxide devices are rated for 1.2 V plus 10 %. The pump bench prints
+vox_v, the largest gate-to-source, gate-to-drain or gate-to-bulk voltage of
+any doubler device over the start from 0 V and the held levels, and vstress_v,
+the largest voltage across any pair of doubler nodes. The first cut at fast
+(``signoff sim signoff/hoswake.toml pump --corner fast``, schematic) gave:
 
 .. list-table::
    :header-rows: 1
@@ -225,21 +316,458 @@ the bench at fast with each pair printed
      - 0.85 V
      - 0.85 V
 
-The plate-to-plate voltage, which is the gate-to-drain voltage of the
-switches, stays under 0.86 V. The top plates sit 1.5 V above the substrate in
-regulation at 0.9 V, across the reverse-biased drain junction of the NMOS
-switch. The top-plate-to-VOUT pair reaches 1.47 V only while VOUT starts from
-0 V. It appears from drain to source of the PMOS switch and from gate to
-source of the well-selection PMOS gated by VOUT, so those oxides see more
-than their rating for the first cycles of a start.
+While VOUT starts from 0 V, the top plate to VOUT pair appears from gate to
+source of the selection PMOS gated by VOUT, which also saw 1.38 V from gate
+to bulk. In regulation the high plate rises to 1.50 V above the substrate,
+which is the gate-to-bulk voltage of the opposite charge switch. It settles
+at VIN plus the PMOS threshold, about 1.26 V, and the peak comes from the
+transfer switch's lag behind the plate edge. The attempts, all on the
+schematic at fast:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - figure
+     - result
+   * - diode-connected clamp PMOS from each plate to VOUT, 16/0.13 um
+     - top plate to VOUT 0.64 V at the start
+     - works; not kept, the 4/0.5 um device was enough
+   * - clamp 4/0.5 um, in the transfer switch's well
+     - top plate to VOUT 1.01 V at the start
+     - kept
+   * - transfer switches 12 x 4 um
+     - high plate 1.32 V held
+     - at the rating, no margin
+   * - transfer switches 16 x 4 um, and 20 x 4 um
+     - high plate 1.305 V held for both
+     - 16 x 4 um kept
+   * - 100 Ohm and 250 Ohm in series with each bottom plate
+     - high plate 1.29 V and 1.27 V at fast
+     - pump current at slow fell to 13.1 and 12.7 uA; dropped
+   * - charge NMOS in an isolated p-well whose bulk is the lower of its plate
+       and VIN
+     - gate to bulk 0.65 V
+     - drain to p-well forward-biased by 0.45 V at the start, and Magic did
+       not extract the isolation well correctly, neither the kit's isolbox
+       PCell nor a hand-drawn nBuLay; dropped
+
+These attempts read the held levels from 0.1 us into each pass, as the
+pump bench then did. With the clamps and the 16 x 4 um switches, the
+extracted core with the 8 x 8 um well coupling gave 1.23 V at fast, 1.15 V
+at tt and 1.11 V at slow that way
+(``signoff sim signoff/hoswake.toml pump --corner tt,slow,fast``), from the
+high plate against the substrate.
+
+The 0.1 us window hid the first plate edge after rest. Once the held passes
+started at their own level, the window went, since a hold that begins from
+rest is what every burst start and every enable on a charged output does.
+At rest both top plates sit at VIN or above it, pulled up by the transfer
+switches' leakage from VOUT, so the transfer switch whose gate is the
+opposite plate has little drive on the first edge, and the rising plate
+overshoots towards VIN plus VSW. In copies of the pump deck with the whole
+held pass counted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - tt
+     - fast
+   * - as drawn: high plate over the substrate
+     - 1.40 V
+     - 1.50 V
+   * - an NMOS from each top plate to VIN, gated by ENB, that holds the
+       plates at VIN while EN is low
+     - 1.31 V
+     - 1.45 V
+   * - eight clamps in parallel on each plate, held at 0.99 V only
+     - 1.39 V
+     - 1.47 V
+   * - steady running, from 0.3 us into each held pass
+     - 1.15 V
+     - 1.23 V
+
+The 1.50 V appears from gate to bulk of the opposite charge switch, whose
+channel is inverted at that moment, between VIN and its plate at about
+1 V, so its oxide sees 0.5 to 0.6 V from gate to source and drain. The specification counts gate to bulk
+as well, so the vox row is missed at tt and fast and stays listed in
+signoff/pending. Holding the plates at VIN is not enough at fast, and a
+diode-connected clamp conducts only above VOUT plus its threshold, about
+1.39 V at tt. The first edge itself has to be tamed, for instance by
+starting a burst with the opposite plate driven below VIN, and that is not
+built yet.
+
+Mode changes
+------------
+
+The modes bench runs the macro without the power-good controller. In the
+first case it regulates at 0.65 V and 5 uA from a charged output; a short
+first run finds the first burst, and EN falls halfway through it, stays low
+for 5 us and rises again. In the second case VIN ramps from 0 V to 0.65 V in
+10 us with EN high. No circuit change was needed. The figures are from the
+CI run that the README names (``build/signoff/hoswake/spec/modes/*/run.log``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - burst that EN cuts (ns)
+     - 137
+     - 223
+     - 112
+   * - DET when EN falls (uV)
+     - 4
+     - -2
+     - 23
+   * - VOUT when EN rises (V)
+     - 0.743
+     - 0.762
+     - 0.711
+   * - highest plate drive while EN is low (mV)
+     - 0.093
+     - 0.54
+     - 0.016
+   * - re-wake to within 3 % (us)
+     - 2.64
+     - 4.35
+     - 1.92
+   * - VOUT 19 to 20 us into the ramp (V)
+     - 0.998
+     - 0.997
+     - 0.996
+
+The output capacitor drains by about 0.25 V in the 5 us without the pump,
+so the re-wake starts well below the lower trip and above the detector's
+lockout release.
+
+Layout of the core
+------------------
+
+``layout/core.py`` draws the core from the kit's PCells and hand-placed
+metal, with the doubler (``layout/doubler.py``, 104 x 40.2 um) on the left
+and the detector (``layout/detector.py``, 67.72 x 96.23 um) 4 um to its
+right. The core is 175.72 x 99.43 um, 17472 um2.
+
+The doubler is two halves mirrored about its centre line, each with its
+flying capacitor, charge switch, well coupling capacitor and its own n-well
+holding the transfer switch, the well selection and the clamp. One substrate
+tie runs under both charge switches. The detector's
+divider is one array of rhigh units in the order dummy, R4, R3, R5, R6, R7,
+R2, R8, R9, R1, R10, dummy, then the six bias units. The comparator's PMOS
+pair and its NMOS loads are each a dummy-ABBA-dummy row. The ports are
+labelled on Metal2 in the top cell.
+
+signoff's drc runs the kit's main deck and its maximal deck, whose rules
+include LU.b and the wide-line spacing rules, so no own script measures
+those. Both decks and LVS pass on the core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 45 40
+
+   * - block
+     - failure and cause
+     - fix
+   * - both
+     - ``db.DTrans(x, y)`` with two whole numbers picks the rotation-code
+       overload: ``db.DTrans(42, 0)`` is r180 at the origin.
+     - Every placement uses ``db.DTrans(db.DVector(x, y))``.
+   * - doubler
+     - The PMOS PCells' own pSD implants in a row sat closer than pSD.b
+       allows.
+     - One pSD box over each row.
+   * - detector
+     - Each 200 um rhigh unit is folded, and LVS compares the length that
+       Magic reads, ends and bends included, with the schematic's.
+     - Stripe lengths from the kit's formula: 49.49 um with three bends for
+       200 um and 49.41 um with seven for 400 um. Magic reads them 0.75 and
+       0.9 % longer, inside the 1 % tolerance.
+   * - detector
+     - The landing pads inside the kit's via stacks were below the minimum
+       metal area.
+     - Patches on each landing.
+   * - detector
+     - The kit's ntap1 PCell adds nBuLay, a buried layer that the
+       detector's wells must not have.
+     - The n-well ties are drawn by hand.
+
+Extraction against the schematic
+--------------------------------
+
+The detector bench on the schematic
+(``signoff sim signoff/hoswake.toml detector --corner tt,slow,fast --schematic``)
+and on the extracted core (the same without ``--schematic``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt schematic
+     - tt extracted
+     - slow schematic
+     - slow extracted
+     - fast schematic
+     - fast extracted
+   * - level (mV)
+     - 0.31
+     - 0.74
+     - 0.95
+     - 1.42
+     - -0.29
+     - 0.03
+   * - hysteresis (mV)
+     - 11.3
+     - 11.7
+     - 9.7
+     - 10.4
+     - 15.0
+     - 15.0
+   * - delay, rising (ns)
+     - 36.4
+     - 43.2
+     - 41.9
+     - 50.1
+     - 32.0
+     - 36.7
+   * - delay, falling (ns)
+     - 64.4
+     - 89.0
+     - 90.8
+     - 128.5
+     - 44.4
+     - 57.9
+   * - comparator current (uA)
+     - 1.05
+     - 1.03
+     - 0.68
+     - 0.68
+     - 1.91
+     - 1.89
+
+Extraction adds 5 to 8 ns to the rising delay and 13 to 38 ns to the
+falling one, and moves the level by under 0.5 mV.
+
+The regulation and wakeup benches on the schematic of the same circuit
+(``signoff sim signoff/hoswake.toml regulation wakeup --corner tt,slow,fast --schematic``)
+against the CI run with the core extracted, at the points of each row:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt schematic
+     - tt extracted
+     - slow schematic
+     - slow extracted
+     - fast schematic
+     - fast extracted
+   * - ripple at 0.9 V and 5 uA (mV)
+     - 63.7
+     - 77.9
+     - 56.5
+     - 68.6
+     - 55.6
+     - 72.6
+   * - ripple at 0.65 V and 5 uA (mV)
+     - 27.5
+     - 31.7
+     - 23.4
+     - 26.1
+     - 28.9
+     - 33.9
+   * - mean at 0.9 V and no load (V)
+     - 1.003
+     - 1.010
+     - 1.004
+     - 1.017
+     - 0.999
+     - 1.008
+   * - wake-up at 0.65 V and 5 uA (us)
+     - 6.19
+     - 6.19
+     - 10.94
+     - 10.94
+     - 4.44
+     - 4.44
+
+With the longer detector delay each burst runs longer past the upper trip,
+so over the twelve points the ripple grows by 3 to 26 mV and the mean by up
+to 13.5 mV, most at 0.9 V where the pump is strongest. The wake-up is set by the pump and the lockout
+and does not move. iq at tt went from 4.16 to 3.48 uA.
+
+Crossings
+---------
+
+``make crossings`` runs
+``signoff sim crossings/hoswake.toml ring nonoverlap taper pump detector``
+at three corners of ``crossings/hoswake.toml``: ff_hot_low (ff, 0.65 V,
+85 C, bcs passives), ss_cold_bcs (ss, 0.65 V, 0 C, bcs passives) and
+ff_hot_wcs (ff, 0.9 V, 85 C, wcs passives), with the core extracted. The
+figures are from that run with the 17 pF reservoir, and the taper row from
+``signoff sim crossings/hoswake.toml taper --corner ff_hot_low,ss_cold_bcs,ff_hot_wcs``
+with the 24 pF reservoir. The pump bench then read its held passes from
+0.1 us, so its vox figures here leave out the first plate edge after rest
+(see the section on start-up oxide stress).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - ff_hot_low
+     - ss_cold_bcs
+     - ff_hot_wcs
+   * - ring f_mhz
+     - at least 25
+     - 51.5
+     - 29.9
+     - 81.5
+   * - ring ck_rest_v (uV)
+     - at most 50000
+     - 16
+     - 1.6
+     - 9.2
+   * - nonoverlap dead_pct
+     - at most 5
+     - 1.23
+     - 3.26
+     - 0.75
+   * - nonoverlap dead_ns
+     - at least 0
+     - 0.238
+     - 1.093
+     - 0.092
+   * - nonoverlap phase_pct
+     - at least 90
+     - 97.1
+     - 90.4
+     - 98.3
+   * - taper vsw_droop_mv, 17 pF
+     - at most 30
+     - 14.1
+     - 4.8
+     - 30.8
+   * - taper vsw_droop_mv, 24 pF
+     - at most 30
+     - 10.4
+     - 3.4
+     - 23.2
+   * - pump iout_099_ua
+     - at least 12
+     - 29.0
+     - 10.7
+     - 154.3
+   * - pump fwd_bias_v
+     - at most 0.3
+     - 0.206
+     - 0.216
+     - 0.253
+   * - pump vox_v
+     - at most 1.32
+     - 1.085
+     - 1.102
+     - 1.241
+   * - pump overdrive_v
+     -
+     - 0.213
+     - 0.048
+     - 0.105
+   * - detector first_stop_v
+     - at least 0.95
+     - 1.000
+     - 1.001
+     - 1.000
+   * - detector level_mv
+     -
+     - 0.03
+     - 1.28
+     - 0.06
+   * - detector delay_ns
+     -
+     - 36.7
+     - 41.2
+     - 43.2
+   * - detector iout_ua
+     -
+     - 1.89
+     - 1.23
+     - 1.10
+
+The taper row was mended with the reservoir, as the failure table says. The
+pump's 10.7 uA at ss_cold_bcs is under its 12 uA budget: the bcs flying
+capacitors are smaller than the wcs ones at slow, where the same pump gives
+13.2 uA. In copies of that pump deck, held at 0.99 V only:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - iout at 0.99 V, ss_cold_bcs
+     - VSW droop, ff_hot_wcs, 19 pF
+   * - as drawn
+     - 10.7 uA
+     - 28.0 mV
+   * - charge switches 10 x 2 um
+     - 11.7 uA
+     - 25.4 mV
+   * - transfer switches 22 x 4 um
+     - 8.3 uA
+     - 34.8 mV (17 pF)
+   * - flying capacitors 38 x 38 um
+     - 12.3 uA
+     - 29.4 mV
+   * - charge switches 10 x 2 um and capacitors 38 x 38 um
+     - 13.4 uA
+     - 26.8 mV
+
+Wider charge switches with 38 x 38 um capacitors meet the budget there, but
+the doubler must be drawn again for them, wider, and every pump row judged
+again. That is left open and listed in signoff/pending. The
+wake-up at that crossing,
+``signoff sim crossings/hoswake.toml wakeup --corner ss_cold_bcs``, took
+11.9 us against 20 us, with the 17 pF reservoir.
+
+Planted faults
+--------------
+
+Each fault is a patch under ``tests/faults/`` that signoff applies to a copy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - patch
+     - slip
+     - caught by, in the CI run that the README names
+   * - divider_tap_unit
+     - the divider tap taken from the far end of R4, four units above ground
+     - LVS of the core: the lower leg, 600 um of rhigh in series, reads
+       806 um, and the upper leg 1209 um against 1400 um
+   * - header_gate_polarity
+     - the power-gate header's gate on EN in place of ENB
+     - the pd_current row at fast: 528 uA against 250 nA
+
+The first slip chosen for the header's gate drive, the enable inverter's
+PMOS sourced from VIN in place of VCTL, leaves ENB at VIN in power-down. The
+powerdown bench at fast gave 209.8 nA from VIN, under the 250 nA limit, so
+the row did not catch it and the slip was replaced. The design gives 127.1 nA
+there in the CI run that the README names. Most of it charges the empty
+output through the charge switches and the start-up clamps: in
+``signoff sim signoff/hoswake.toml powerdown --corner fast`` VOUT had
+reached 28 mV at 20 us. The first cut, without the clamps, gave 14.4 nA.
 
 Mismatch budget
 ---------------
 
-The 40-seed run of the detector bench at tt
-(``signoff sim signoff/hoswake.toml detector --corner tt``) gives a sigma of
-6.31 mV for the regulation level, against 8 mV. Only this total was measured.
-The shares below are estimates.
+The 40-seed run of the detector bench at tt on the schematic of the first
+cut (``signoff sim signoff/hoswake.toml detector --corner tt``) gave a sigma
+of 6.31 mV for the regulation level, against 8 mV. Only this total was
+measured, and the shares below are estimates. On the extracted core the row
+is judged by ``signoff run signoff/core.toml``, which gave 6.38 mV in the CI
+run that the README names.
 
 .. list-table::
    :header-rows: 1

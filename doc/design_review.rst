@@ -2,10 +2,11 @@ Hoswake design review
 =====================
 
 The plan was reviewed against the specification before design work began,
-and a second reading of the plan found two more cases. Each finding is listed
-with its failing case, the fix in this design, the bench or run that shows it
-and the figure that run gives today. Figures come from the schematic, from
-the CI run named in the README unless the table says otherwise.
+a second reading of the plan found two more cases, and a review of the first
+transistor-level cut found five more. Each finding is listed with its failing
+case, the fix in this design, the bench or run that shows it and the figure
+that run gives today. Figures come from the CI run named in the README, with
+the core extracted, unless the table says otherwise.
 
 Findings
 --------
@@ -28,7 +29,7 @@ Findings
      - Switches of L = 0.5 um (NMOS 6 x 2 um, PMOS 6 x 4 um), two 1.94 pF
        flying capacitors and a ring of at least 25 MHz at slow.
      - pump bench, row pump_iout; wakeup at slow
-     - 15.4 uA at 0.99 V held, slow; wake-up 12.2 us at slow
+     - 13.2 uA at 0.99 V held, slow; wake-up 10.9 us at slow
    * - R2
      - Buffers sized for slow edges leak 0.25 to 1 uA at ff, 85 C and 0.9 V
        in power-down.
@@ -36,7 +37,8 @@ Findings
      - PMOS header on VSW whose gate ENB comes from a VCTL inverter, 0.42 V
        beyond cut-off at fast; NMOS on ENB hold PH1 and PH2 low.
      - powerdown bench at fast, row pd_current
-     - 14.4 nA from VIN, 19.3 nA from VCTL, plates at 0.24 uV
+     - 127.1 nA from VIN, most of it charging the empty output through the
+       start-up clamps; 19.3 nA from VCTL; plates at 1.6 uV
    * - R3
      - A line through the open-circuit voltage and the short-circuit slope
        misses the pump current near 1 V.
@@ -44,7 +46,7 @@ Findings
      - The pump bench prints the current at 0.5, 0.8 and 0.99 V held, for a
        line through the first and last.
      - pump bench; the model bench is not built yet and is listed
-     - 55.1, 54.7 and 53.3 uA at tt
+     - 64.5, 61.2 and 54.8 uA at tt
    * - R4
      - Ripple at slow and 0.9 V, where the bias resistor is high and the
        divider lags.
@@ -52,14 +54,14 @@ Findings
      - Bias set at slow, a 7 x 7 um lead capacitor across the upper leg, and
        ripple judged at both input ends of every corner.
      - detector bench (delay_ns), row ripple
-     - delay 41 ns at tt; ripple 59.2 mV at slow and 65.6 mV at fast, both
-       at 0.9 V and 5 uA
+     - delay 43.2 ns at tt; ripple 68.6 mV at slow and 72.6 mV at fast,
+       both at 0.9 V and 5 uA
    * - R5
      - Comparator loads of 10 um2 bring the level sigma near 7.4 mV.
      - serious
      - NMOS loads of 6.3 x 6.3 um (40 um2), pair of 10 x 2 um.
      - row vout_sigma, 40 seeds of the detector bench at tt
-     - 6.31 mV
+     - 6.38 mV, extracted core, from ``signoff run signoff/core.toml``
    * - R6
      - PMOS wells on VOUT are forward-biased while VOUT starts from 0 V.
      - serious
@@ -67,13 +69,13 @@ Findings
        PMOS, with a third PMOS on the opposite plate and a 6 x 6 um coupling
        capacitor from the plate.
      - pump bench, row fwd_bias
-     - 0.309 V at slow, listed as unmet; 0.236 V at tt, 0.281 V at fast
+     - 0.228 V at tt, 0.211 V at slow, 0.270 V at fast; met
    * - R7
      - NAND gates fed only by CK hold one phase high while CK rests low.
      - minor
      - RUN enters the P1 gate and TAP, which rests low, enters the P2 gate.
      - nonoverlap bench (p1_rest_v, p2_rest_v); powerdown (ph_max_v)
-     - both phases under 1 uV at rest at tt
+     - both phases under 1 uV at rest at tt (0.17 uV)
 
 Cases of the second reading
 ---------------------------
@@ -98,7 +100,9 @@ Cases of the second reading
        period apart. A run at slow with the catch flop taken out also gave
        no drop, because the overshoot above the upper trip keeps each TRIP
        high longer than a clock period in this design.
-     - no drop at any corner or phase
+     - no drop at tt or fast; one drop at slow at every phase, after EN
+       rises on the bench's charged output, from the detector's bias start;
+       listed
    * - 2
      - With RUN in both NAND gates, a stop request in the CK-low half ends P2
        at once, and a restart with CK low starts a runt P2.
@@ -106,3 +110,67 @@ Cases of the second reading
        until the CK-low half has ended and rests low.
      - nonoverlap bench, 20 stops spread across the period, row stop_phase
      - shortest phase 95.5 % of half the period at tt
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 27 18 20
+
+   * - #
+     - failing case
+     - severity
+     - fix in this design
+     - shown by
+     - figure today
+   * - F1
+     - While VOUT starts from 0 V at fast, the selection PMOS gated by VOUT
+       saw 1.45 V from gate to source and 1.38 V from gate to bulk, over the
+       1.32 V rating.
+     - serious
+     - A clamp PMOS from each top plate to VOUT holds the first plate edges
+       near 1 V of VOUT, and 16 x 4 um transfer switches keep the running
+       high plate within 1.32 V of the substrate. The well coupling
+       capacitor went to 8 x 8 um on the extracted core, for the fwd_bias
+       row. The first plate edge after rest, at each burst start, still
+       overshoots, and vox stays on the pending list.
+     - pump bench, rows vox and fwd_bias
+     - vox 1.29 V at slow, 1.40 V at tt and 1.50 V at fast, all from the first
+       edge after rest; missed and listed. The start from 0 V stayed at or
+       under 1.23 V in the pump runs that the design notes name. fwd_bias
+       0.211 to 0.270 V, met
+   * - F2
+     - No bench changed mode: EN falling within a burst, and VIN ramping from
+       0 V with EN high.
+     - serious
+     - No circuit change was needed. The modes bench runs both cases.
+     - modes bench, rows modes_plates, modes_rewake and modes_ramp
+     - plates at most 0.54 mV while EN is low; re-wake 1.92 to 4.35 us;
+       0.996 to 0.998 V after the ramp
+   * - F3
+     - The ring and nonoverlap benches drove EN from 1.2 V at every corner.
+     - minor
+     - EN comes from {vctl}.
+     - ring and nonoverlap benches
+     - ring 29.9 MHz at slow; dead time 0.75 to 3.25 %
+   * - F4
+     - Bursts draw 0.8 to 1.25 mA from VIN, and no document names the input
+       capacitor that a harvester's impedance needs.
+     - minor
+     - Rule: the datasheet states the input capacitance for a given VIN
+       droop, with a run of the regulation deck at a high source impedance
+       and that capacitor.
+     - not built yet; listed in signoff/pending as input_capacitor
+     - none
+   * - F5
+     - The pump is a saturated-switch current source, so Voc and Rout from
+       two held points are not physical.
+     - serious
+     - Rule: the model's pump is a saturation current from the held points
+       and, below the open-circuit voltage measured unloaded, a resistive
+       knee; the pump bench measures the unloaded output and the current near
+       it.
+     - not built yet; listed in signoff/pending as pump_model_form
+     - none
+

@@ -8,8 +8,9 @@ XN1 TOP1 TOP2 VIN VSS sg13_lv_nmos w=2u l=0.5u m=6
 XN2 TOP2 TOP1 VIN VSS sg13_lv_nmos w=2u l=0.5u m=6
 
 * transfer switches, each in its own well
-* 64 um keeps the high plate within 1.32 v of the substrate at ff, where it
-* sets the gate-to-bulk voltage of the opposite charge switch
+* 64 um keeps the running high plate within 1.32 v of the substrate at ff,
+* the gate-to-bulk voltage of the opposite charge switch; the first edge
+* after rest still overshoots
 XP1 TOP1 TOP2 VOUT WELL1 sg13_lv_pmos w=4u l=0.5u m=16
 XP2 TOP2 TOP1 VOUT WELL2 sg13_lv_pmos w=4u l=0.5u m=16
 

@@ -384,6 +384,9 @@ held pass counted:
    * - eight clamps in parallel on each plate, held at 0.99 V only
      - 1.39 V
      - 1.47 V
+   * - transfer switches 24 x 4 um, held at 0.99 V only
+     - not run
+     - 1.48 V, and 116 uA in place of 129 uA
    * - steady running, from 0.3 us into each held pass
      - 1.15 V
      - 1.23 V
@@ -392,9 +395,9 @@ The 1.50 V appears from gate to bulk of the opposite charge switch, whose
 channel is inverted at that moment, between VIN and its plate at about
 1 V, so its oxide sees 0.5 to 0.6 V from gate to source and drain. The specification counts gate to bulk
 as well, so the vox row is missed at tt and fast and stays listed in
-signoff/pending. Holding the plates at VIN is not enough at fast, and a
+signoff/pending. Holding the plates at VIN is not enough at fast, a
 diode-connected clamp conducts only above VOUT plus its threshold, about
-1.39 V at tt. The first edge itself has to be tamed, for instance by
+1.39 V at tt, and wider transfer switches load the plates for little gain. The first edge itself has to be tamed, for instance by
 starting a burst with the opposite plate driven below VIN, and that is not
 built yet.
 

@@ -145,7 +145,9 @@ configuration in `signoff/`) are run by:
 
 `.ci/run` installs what the tests need and calls `make test` after a clean
 build, which draws the core. It passes with an empty HOME. The CI run named
-above took 31 minutes on 8 cores.
+above took 31 minutes on 8 cores; a second clean-clone run on e77e524, whose
+only change to the product is a comment, took 29 minutes and printed the
+same figures.
 
 | target | does |
 |---|---|

@@ -55,9 +55,7 @@ let drive = 9
 * pass 0 starts from an empty output, passes 1 to 3 hold it
 let pass = 0
 while pass lt 4
-  if pass eq 0
-    tran 0.1n 1u 0 0.2n
-  else
+  if pass gt 0
     alterparam holding = 1
     if pass eq 1
       alterparam vheld = 0.5
@@ -69,8 +67,8 @@ while pass lt 4
       alterparam vheld = 0.99
     end
     reset
-    tran 0.1n 1u 0 0.2n
   end
+  tran 0.1n 1u 0 0.2n
 
   * the start counts while the output is below its regulated level, a hold
   * from its enable, since re-enabling a charged output is a start too
@@ -92,23 +90,26 @@ while pass lt 4
   let bias = max(bias, max(vecmax(-top1 - outside), vecmax(-top2 - outside)))
   let const.forward = max(const.forward, bias)
 
-  let across = max(vecmax(abs(top1 - top2) - outside), max(vecmax(top1 - outside), vecmax(top2 - outside)))
-  let across = max(across, max(vecmax(abs(top1 - out) - outside), vecmax(abs(top2 - out) - outside)))
+  * peak of each node pair over the window
+  let peak_plates = vecmax(abs(top1 - top2) - outside)
+  let peak_top_out = max(vecmax(abs(top1 - out) - outside), vecmax(abs(top2 - out) - outside))
+  let peak_top_vin = max(vecmax(abs(top1 - supply) - outside), vecmax(abs(top2 - supply) - outside))
+  let peak_top_sub = max(vecmax(abs(top1) - outside), vecmax(abs(top2) - outside))
+  let peak_out_well = max(vecmax(abs(out - well1) - outside), vecmax(abs(out - well2) - outside))
+  let peak_own_well = max(vecmax(abs(top1 - well1) - outside), vecmax(abs(top2 - well2) - outside))
+  let peak_cross_well = max(vecmax(abs(top2 - well1) - outside), vecmax(abs(top1 - well2) - outside))
+
+  let across = max(peak_plates, max(vecmax(top1 - outside), vecmax(top2 - outside)))
+  let across = max(across, peak_top_out)
   let const.stress = max(const.stress, across)
 
   * gate oxide: each gate against its source, drain and bulk
   * charge switches: plate gates against the other plate, vin and the substrate
-  let charge = max(vecmax(abs(top1 - top2) - outside), max(vecmax(abs(top1 - supply) - outside), vecmax(abs(top2 - supply) - outside)))
-  let charge = max(charge, max(vecmax(abs(top1) - outside), vecmax(abs(top2) - outside)))
+  let charge = max(max(peak_plates, peak_top_vin), peak_top_sub)
   * transfer switches and clamps: plate or vout gates against plates, vout and wells
-  let transfer = max(vecmax(abs(top1 - top2) - outside), max(vecmax(abs(top1 - out) - outside), vecmax(abs(top2 - out) - outside)))
-  let transfer = max(transfer, max(vecmax(abs(top2 - well1) - outside), vecmax(abs(top1 - well2) - outside)))
-  let transfer = max(transfer, max(vecmax(abs(out - well1) - outside), vecmax(abs(out - well2) - outside)))
+  let transfer = max(max(peak_plates, peak_top_out), max(peak_cross_well, peak_out_well))
   * well selection: vout and plate gates against plates, vout and wells
-  let select = max(vecmax(abs(out - well1) - outside), vecmax(abs(out - well2) - outside))
-  let select = max(select, max(vecmax(abs(top1 - well1) - outside), vecmax(abs(top2 - well2) - outside)))
-  let select = max(select, max(vecmax(abs(top1 - out) - outside), vecmax(abs(top2 - out) - outside)))
-  let select = max(select, max(vecmax(abs(top2 - well1) - outside), vecmax(abs(top1 - well2) - outside)))
+  let select = max(max(peak_out_well, peak_own_well), max(peak_top_out, peak_cross_well))
   let const.oxide[0] = max(const.oxide[0], charge)
   let const.oxide[1] = max(const.oxide[1], transfer)
   let const.oxide[2] = max(const.oxide[2], select)

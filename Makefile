@@ -17,7 +17,7 @@ $(VVP): rtl/pgood_ctrl.sv benches/pgood_cosim.sv
 
 layout: $(CORE_GDS)
 
-$(CORE_GDS): layout/core.py layout/doubler.py layout/detector.py
+$(CORE_GDS): layout/core.py layout/pen.py layout/doubler.py layout/detector.py
 	mkdir -p $(dir $@)
 	$(KLAYOUT) -rd output=$@ -r layout/core.py
 

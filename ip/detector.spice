@@ -1,6 +1,6 @@
 .subckt detector VOUT VSS VREF EN ENB DET
 * divider, 10 units of 544 kOhm over 1000 um2, tap at 0.30
-XR1 BOT D1 VSS rhigh w=0.5u l=200u
+XR1 VSS D1 VSS rhigh w=0.5u l=200u
 XR2 D1 D2 VSS rhigh w=0.5u l=200u
 XR3 D2 TAP VSS rhigh w=0.5u l=200u
 XR4 TAP D4 VSS rhigh w=0.5u l=200u
@@ -9,26 +9,34 @@ XR6 D5 D6 VSS rhigh w=0.5u l=200u
 XR7 D6 D7 VSS rhigh w=0.5u l=200u
 XR8 D7 D8 VSS rhigh w=0.5u l=200u
 XR9 D8 D9 VSS rhigh w=0.5u l=200u
-XR10 D9 VOUT VSS rhigh w=0.5u l=200u
-* wide so its on-resistance moves the level by under 1 mV
-XNDIV BOT EN VSS VSS sg13_lv_nmos w=4u l=0.13u
+XR10 D9 DTOP VSS rhigh w=0.5u l=200u
+* switch at the top, so the divider rests at 0 V in power-down and the tap
+* starts below the reference when EN rises. wide so its on-resistance moves
+* the level by under 1 mV
+XPDIV DTOP ENB VOUT VOUT sg13_lv_pmos w=4u l=0.13u
 
-* lead across the upper leg, about balanced against the tap load at tt
-* bottom plate on vout keeps its parasitic off the tap
-XCLEAD TAP VOUT cap_cmim w=7u l=7u
+* lead across the upper leg, about balanced against the tap load at tt.
+* split between the switched top and vout, so that the step of DTOP lands the
+* tap under its ratio when EN rises. bottom plates off the tap
+XCLEAD TAP DTOP cap_cmim w=4u l=4u
+XCLEADV TAP VOUT cap_cmim w=5.6u l=5.6u
 
-* bias from VOUT, about 90 nA at slow
-XPB PBIAS PBIAS VOUT VOUT sg13_lv_pmos w=1u l=2u m=5
+* comparator rail, switched so that PBIAS rests at 0 V in power-down and the
+* bias starts strong when EN rises, where a switch at the foot of the chain
+* left PBIAS at VOUT and took 0.4 to 0.8 us to settle through it
+XPV VDET ENB VOUT VOUT sg13_lv_pmos w=2u l=0.13u
+
+* bias from VDET, about 90 nA at slow
+XPB PBIAS PBIAS VDET VOUT sg13_lv_pmos w=1u l=2u m=5
 XRB1 PBIAS B1 VSS rhigh w=0.5u l=200u
 XRB2 B1 B2 VSS rhigh w=0.5u l=200u
 XRB3 B2 B3 VSS rhigh w=0.5u l=200u
 XRB4 B3 B4 VSS rhigh w=0.5u l=200u
 XRB5 B4 B5 VSS rhigh w=0.5u l=200u
-XRB6 B5 BBOT VSS rhigh w=0.5u l=200u
-XNBIAS BBOT EN VSS VSS sg13_lv_nmos w=1u l=0.13u
+XRB6 B5 VSS VSS rhigh w=0.5u l=200u
 
 * input stage, 2.4 times the bias
-XPT TAIL PBIAS VOUT VOUT sg13_lv_pmos w=1u l=2u m=12
+XPT TAIL PBIAS VDET VOUT sg13_lv_pmos w=1u l=2u m=12
 * 20 um2 each for matching, wells on the tail for headroom
 XP1 MIRROR TAP TAIL TAIL sg13_lv_pmos w=10u l=2u
 XP2 OUT1 VREF TAIL TAIL sg13_lv_pmos w=10u l=2u
@@ -44,7 +52,7 @@ XPHS HYS DETB TAIL TAIL sg13_lv_pmos w=1u l=0.13u
 XPH OUT1 VREF HYS TAIL sg13_lv_pmos w=0.7u l=2u
 
 * second stage, OUT1 against MIRROR so its threshold tracks the loads
-XPT2 TAIL2 PBIAS VOUT VOUT sg13_lv_pmos w=1u l=2u m=10
+XPT2 TAIL2 PBIAS VDET VOUT sg13_lv_pmos w=1u l=2u m=10
 XP3 SENSE2 OUT1 TAIL2 TAIL2 sg13_lv_pmos w=2u l=1u
 XP4 OUT2 MIRROR TAIL2 TAIL2 sg13_lv_pmos w=2u l=1u
 * 2 um2 each, their offset is divided by the first stage gain
@@ -53,7 +61,7 @@ XN4 OUT2 SENSE2 VSS VSS sg13_lv_nmos w=1u l=2u
 
 * third stage, same W/L and current as XN4, so it switches near SENSE2
 XN5 OUT3 OUT2 VSS VSS sg13_lv_nmos w=0.5u l=1u
-XP6 OUT3 PBIAS VOUT VOUT sg13_lv_pmos w=1u l=2u m=5
+XP6 OUT3 PBIAS VDET VOUT sg13_lv_pmos w=1u l=2u m=5
 
 * lockout on the EN rail, releases near 0.65 V
 * below about 0.55 V at ss the starved stages have no defined state, so LOW holds DET low from 0 V.
@@ -62,8 +70,20 @@ XNU LOW VOUT LOWS VSS sg13_lv_nmos w=0.15u l=2u
 * diode raises the release at ss, where the comparator needs more supply
 XND LOWS LOWS VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 
-* output NOR, ENB and LOW hold DET low
-XPN1 NOR1 ENB VOUT VOUT sg13_lv_pmos w=1u l=0.13u
+* start hold. T rests at 0 V in power-down and ramps on a weak fixed current
+* after EN, so XPO holds OUT3 high, calling for pumping, while the stages come
+* up from 0 V; on the way they can report a regulated output for about 0.1 us.
+* the ramp must not follow PBIAS, which starts at 0 V. 5 um is 1.5 times the
+* least that holds at slow
+XPS T VSS VDET VOUT sg13_lv_pmos w=0.15u l=20u
+XNS T ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XCT T VSS cap_cmim w=5u l=5u
+* wide, it must hold OUT3 against XN5 driven from a full OUT2
+XPO OUT3 T VDET VOUT sg13_lv_pmos w=4u l=0.13u
+
+* output NOR, ENB and LOW hold DET low. its pull-up is on VDET, so DET
+* cannot rise before OUT3 when EN rises
+XPN1 NOR1 ENB VDET VOUT sg13_lv_pmos w=1u l=0.13u
 XPN2 NOR2 LOW NOR1 VOUT sg13_lv_pmos w=1u l=0.13u
 XPN3 DET OUT3 NOR2 VOUT sg13_lv_pmos w=1u l=0.13u
 XNN1 DET ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u

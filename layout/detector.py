@@ -1,123 +1,11 @@
 import klayout.db as db
 
-LAYERS = {
-    "activ": (1, 0),
-    "poly": (5, 0),
-    "cont": (6, 0),
-    "m1": (8, 0),
-    "m2": (10, 0),
-    "m3": (30, 0),
-    "m4": (50, 0),
-    "m5": (67, 0),
-    "tm1": (126, 0),
-    "nwell": (31, 0),
-    "psd": (14, 0),
-}
-
-STACK = {"m1": "Metal1", "m2": "Metal2", "m3": "Metal3", "m4": "Metal4", "m5": "Metal5", "tm1": "TopMetal1"}
+from pen import Pen, um
 
 
-def um(value):
-    return "%gu" % value
-
-
-class Device:
-    def __init__(self, strips, gates, active):
-        self.strips = strips
-        self.gates = gates
-        self.active = active
-
-    def strip_x(self, index):
-        return self.strips[index].center().x
-
-    def gate_x(self, index=0):
-        return self.gates[index].center().x
-
-
-class Pen:
-    def __init__(self, layout, cell):
-        self.layout = layout
-        self.cell = cell
-        self.layer = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
-
-    def rect(self, layer, x1, y1, x2, y2):
-        box = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-        self.cell.shapes(self.layer[layer]).insert(box)
-        return box
-
-    def horizontal(self, layer, y, x1, x2, width=0.24):
-        return self.rect(layer, min(x1, x2) - width / 2, y - width / 2, max(x1, x2) + width / 2, y + width / 2)
-
-    def vertical(self, layer, x, y1, y2, width=0.24):
-        return self.rect(layer, x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2)
-
-    def place(self, name, params, x, y):
-        pcell = self.layout.create_cell(name, "SG13_dev", params)
-        self.cell.insert(db.DCellInstArray(pcell.cell_index(), db.DTrans(db.DVector(x, y))))
-        return pcell
-
-    def boxes(self, pcell, layer, x, y):
-        region = db.Region(pcell.begin_shapes_rec(self.layer[layer])).merged()
-        found = [p.bbox().to_dtype(self.layout.dbu).moved(x, y) for p in region.each()]
-        return sorted(found, key=lambda b: (b.left, b.bottom))
-
-    def via(self, x, y, bottom, top, columns=1, rows=1):
-        params = {"b_layer": STACK[bottom], "t_layer": STACK[top], "vn_columns": columns, "vn_rows": rows}
-        self.place("via_stack", params, x, y)
-        # the landings inside a stack are below the minimum metal area
-        names = list(STACK)
-        for layer in names[names.index(bottom) + 1:names.index(top)]:
-            if layer in ("m2", "m3", "m4"):
-                self.rect(layer, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-
-    def mos(self, kind, w, l, x, y, ng=1):
-        pcell = self.place(kind, {"w": um(w), "l": um(l), "ng": ng}, x, y)
-        active = db.DBox()
-        for box in self.boxes(pcell, "activ", x, y):
-            active += box
-        return Device(self.boxes(pcell, "m1", x, y), self.boxes(pcell, "poly", x, y), active)
-
-    def head(self, dev, side="top", shift=0.0):
-        # gate contacts on one end of every finger, joined in metal1
-        sign = 1 if side == "top" else -1
-        edge = dev.active.top if side == "top" else dev.active.bottom
-        centers = [g.center().x + shift for g in dev.gates]
-        left = min(min(g.left for g in dev.gates), centers[0] - 0.2)
-        right = max(max(g.right for g in dev.gates), centers[-1] + 0.2)
-        self.rect("poly", left, edge + sign * 0.07, right, edge + sign * 0.55)
-        for c in centers:
-            self.rect("cont", c - 0.08, edge + sign * 0.25, c + 0.08, edge + sign * 0.41)
-        return self.rect("m1", centers[0] - 0.2, edge + sign * 0.2, centers[-1] + 0.2, edge + sign * 0.46)
-
-    def extend(self, dev, index, y):
-        strip = dev.strips[index]
-        return self.rect("m1", strip.left, min(strip.bottom, y), strip.right, max(strip.top, y))
-
-    def strip_via(self, dev, index, y):
-        self.via(dev.strip_x(index), y, "m1", "m2")
-
-    def ptap(self, x, y, w, l):
-        pcell = self.place("ptap1", {"w": um(w), "l": um(l)}, x, y)
-        return self.boxes(pcell, "m1", x, y)[0]
-
-    def ntap(self, x1, y1, x2, y2):
-        # drawn here because the kit's ntap1 adds nBuLay
-        self.rect("activ", x1, y1, x2, y2)
-        self.rect("nwell", x1 - 0.31, y1 - 0.31, x2 + 0.31, y2 + 0.31)
-        columns = max(1, int((x2 - x1 - 0.14 + 0.18) / 0.34 + 1e-6))
-        rows = max(1, int((y2 - y1 - 0.14 + 0.18) / 0.34 + 1e-6))
-        x0 = (x1 + x2) / 2 - (columns * 0.34 - 0.18) / 2
-        y0 = (y1 + y2) / 2 - (rows * 0.34 - 0.18) / 2
-        for i in range(columns):
-            for j in range(rows):
-                cx = round(x0 + i * 0.34, 3)
-                cy = round(y0 + j * 0.34, 3)
-                self.rect("cont", cx, cy, cx + 0.16, cy + 0.16)
-        return self.rect("m1", x1 + 0.02, y1 + 0.02, x2 - 0.02, y2 - 0.02)
-
-    def rhigh(self, l, b, x, y):
-        pcell = self.place("rhigh", {"w": "0.5u", "l": um(l), "b": b, "ps": "0.18u"}, x, y)
-        return self.boxes(pcell, "m1", x, y)
+def rhigh(pen, l, b, x, y):
+    device = pen.place("rhigh", x, y, w="0.5u", l=um(l), b=b, ps="0.18u")
+    return pen.boxes(device, "m1", x, y)
 
 
 def draw(layout, cell):
@@ -128,11 +16,11 @@ def draw(layout, cell):
     # stripes of 49.49 um (49.41 um with seven bends) give the kit's model 200 um and 400 um.
     # magic reads the bends 0.75 and 0.9 percent longer, inside the lvs tolerance.
     array_x, array_y, pitch = 1.0, 46.0, 3.4
-    xrg_pads = pen.rhigh(49.41, 7, array_x, array_y)
+    xrg_pads = rhigh(pen, 49.41, 7, array_x, array_y)
     order = ["dummy", "XR4", "XR3", "XR5", "XR6", "XR7", "XR2", "XR8", "XR9", "XR1", "XR10", "dummy",
              "XRB1", "XRB2", "XRB3", "XRB4", "XRB5", "XRB6"]
     unit_x = array_x + 6.12
-    pads = [pen.rhigh(49.49, 3, unit_x + pitch * p, array_y) for p in range(len(order))]
+    pads = [rhigh(pen, 49.49, 3, unit_x + pitch * p, array_y) for p in range(len(order))]
 
     def pad_x(p, side):
         return pads[p][0 if side == "L" else 1].center().x
@@ -157,45 +45,43 @@ def draw(layout, cell):
     exit_y = 42.4
     x_tap = (pad_x(1, "R") + pad_x(2, "L")) / 2
     x_mirror, x_out1 = xrg_pads[0].center().x, xrg_pads[1].center().x
-    x_vout, x_pbias = pad_x(10, "R"), pad_x(12, "L")
-    x_bot, x_bbot = pad_x(9, "R"), pad_x(17, "R")
+    x_dtop, x_pbias = pad_x(10, "R"), pad_x(12, "L")
+    x_ground, x_foot = pad_x(9, "R"), pad_x(17, "R")
     pen.vertical("m1", x_tap, pad_y, exit_y, 0.2)
     pen.via(x_tap, exit_y, "m1", "tm1")
-    for x in (x_mirror, x_out1, x_vout, x_pbias):
+    for x in (x_mirror, x_out1, x_pbias):
         pen.vertical("m1", x, pad_y, exit_y, 0.2)
         pen.via(x, exit_y, "m1", "m3")
 
-    # lead capacitor
+    # lead capacitors, tap on both top plates
     cap_x, cap_y = 7.6, 33.6
-    pen.place("cmim", {"w": "7u", "l": "7u"}, cap_x, cap_y)
-    pen.rect("tm1", x_tap - 0.82, cap_y + 6.0, x_tap + 0.82, exit_y)
+    pen.place("cmim", cap_x, cap_y, w="5.6u", l="5.6u")
+    pen.place("cmim", cap_x + 7.5, cap_y + 1.05, w="4u", l="4u")
+    pen.rect("tm1", cap_x + 2.4, 36.9, cap_x + 9.4, 38.54)
+    pen.rect("tm1", x_tap - 0.82, 36.9, x_tap + 0.82, exit_y)
 
-    # substrate strap and dummies
+    # substrate strap, dummies and the feet of the divider and bias chain
     vss_y = 32.2
     pen.horizontal("m2", vss_y, 0.45, 67.3, 0.5)
-    for p in [0, 11]:
-        pen.vertical("m1", pad_x(p, "L"), pad_y, vss_y, 0.2)
-        pen.via(pad_x(p, "L"), vss_y, "m1", "m2")
+    for x in (pad_x(0, "L"), pad_x(11, "L"), x_ground, x_foot):
+        pen.vertical("m1", x, pad_y, vss_y, 0.2)
+        pen.via(x, vss_y, "m1", "m2")
 
-    # divider and bias switches
-    xndiv = pen.mos("nmos", 4, 0.13, x_bot - 0.66, 34.0, ng=2)
-    xnbias = pen.mos("nmos", 1, 0.13, x_bbot - 0.66, 34.0)
-    en_y = pen.head(xndiv, "bottom").center().y
-    pen.head(xnbias, "bottom")
-    pen.vertical("m1", x_bot, pad_y, xndiv.strips[1].top, 0.2)
-    pen.vertical("m1", x_bbot, pad_y, xnbias.strips[1].top, 0.2)
-    for dev, index, x in [(xndiv, 0, xndiv.active.left - 1.15), (xndiv, 2, xndiv.active.right + 0.35),
-                          (xnbias, 0, xnbias.active.left - 1.15)]:
-        tie = pen.ptap(x, 34.0, 0.8, 1.0)
-        pen.rect("m1", min(tie.left, dev.strips[index].left), 34.3, max(tie.right, dev.strips[index].right), 34.7)
-        pen.vertical("m1", tie.center().x, 34.5, vss_y, 0.3)
-        pen.via(tie.center().x, vss_y, "m1", "m2")
-    pen.via(x_bot, en_y, "m1", "m2")
-    pen.via(xnbias.gate_x(), en_y, "m1", "m2")
-    pen.horizontal("m2", en_y, x_bot, 67.8)
+    # divider switch in its own well, drain on the bottom plate of xclead
+    xpdiv = pen.mos("pmos", 4, 0.13, x_dtop - 0.66, 35.0)
+    xpdiv_gate = pen.head(xpdiv, "bottom")
+    pen.vertical("m1", x_dtop, pad_y, xpdiv.strips[1].top, 0.2)
+    well_tie = pen.ntap(41.3, 35.5, 41.9, 38.5)
+    pen.rect("m1", well_tie.right - 0.1, 37.0, xpdiv.strips[0].right, 37.4)
+    pen.rect("nwell", 40.99, 34.69, xpdiv.active.right + 0.31, 39.31)
+    pen.via(xpdiv.strip_x(0), 36.0, "m1", "m3")
+    pen.vertical("m3", xpdiv.strip_x(0), 36.0, 29.0)
+    pen.via(xpdiv.strip_x(0), 29.0, "m2", "m3")
+    pen.via(x_dtop, 39.5, "m1", "m5")
+    pen.rect("m5", cap_x + 11.4, 39.0, x_dtop + 0.3, 40.0)
 
     # supply rails
-    edge_x = 67.8
+    edge_x, en_y = 67.8, 33.67
     pen.rect("m1", 0.2, 0.4, edge_x, 3.8)
     pen.ptap(0.8, 3.0, 66.4, 0.8)
     ports["VSS"] = pen.rect("m2", 0.2, 0.4, 6.2, 4.4)
@@ -205,11 +91,9 @@ def draw(layout, cell):
     pen.via(0.45, vss_y, "m2", "m3")
     pen.rect("m2", 0.2, 27.0, edge_x - 1.0, 31.0)
     ports["VOUT"] = db.DBox(0.2, 27.0, 6.2, 31.0)
-    pen.rect("m5", cap_x - 0.6, 29.0, cap_x + 7.6, cap_y)
+    pen.rect("m5", cap_x - 0.6, 29.0, cap_x + 5.9, cap_y)
     for x in (cap_x + 0.9, cap_x + 2.6, cap_x + 4.3):
         pen.via(x, 29.6, "m2", "m5", 2, 2)
-    pen.vertical("m3", x_vout, exit_y, 29.0)
-    pen.via(x_vout, 29.0, "m2", "m3")
 
     # input pair, dummy abba dummy
     pair_x, pair_y = 2.5, 12.8
@@ -307,12 +191,14 @@ def draw(layout, cell):
         pen.horizontal("m2", y + 0.5, first.strip_x(0), second.strip_x(-1))
         pen.rect("psd", first.active.left - 0.18, y - 0.3, second.active.right + 0.18, y + 1.3)
         rows.append((first, second, strap.center().y, y - 0.48))
-    pen.ntap(block_x + 0.2, 25.2, block_x + 27.2, 25.8)
+
+    # well tie on vout, sources on vdet
+    pen.ntap(2.6, 25.2, block_x + 27.2, 25.8)
     pen.rect("nwell", 29.2, 16.2, 57.4, 26.2)
     for x in (36.0, 52.0):
-        pen.vertical("m3", x, 28.0, row_y[2] + 0.5)
-        pen.via(x, 28.0, "m2", "m3")
-        pen.via(x, 25.5, "m1", "m3")
+        pen.vertical("m1", x, 25.5, 27.4, 0.3)
+        pen.via(x, 27.3, "m1", "m2")
+        pen.vertical("m3", x, row_y[0] + 0.5, row_y[2] + 0.5)
         for y in row_y:
             pen.via(x, y + 0.5, "m2", "m3")
 
@@ -417,13 +303,15 @@ def draw(layout, cell):
     xpn1 = pen.mos("pmos", 1, 0.13, 61.1, 12.2)
     xpn2 = pen.mos("pmos", 1, 0.13, 62.4, 12.2)
     xpn3 = pen.mos("pmos", 1, 0.13, 63.7, 12.2)
-    logic_heads = [pen.head(dev, "top", shift=-0.3) for dev in (xpi, xpn1, xpn2, xpn3)]
+    # xpn1 has its gate contact over the drain, so its source strip can rise to vdet
+    # above the row. the vout strap below passes that strip without a via.
+    logic_heads = [pen.head(dev, "top", shift=0.3 if dev is xpn1 else -0.3) for dev in (xpi, xpn1, xpn2, xpn3)]
     x_det, x_enb, x_low, x_out3 = [h.center().x for h in logic_heads]
     pen.rect("m1", xpn1.strips[1].left, 12.6, xpn2.strips[0].right, 12.8)
     pen.rect("m1", xpn2.strips[1].left, 12.6, xpn3.strips[0].right, 12.8)
     y_vbus = 12.4
     pen.ntap(65.4, 12.2, 66.0, 13.2)
-    for x in (xpi.strip_x(0), xpn1.strip_x(0), 65.7):
+    for x in (xpi.strip_x(0), 65.7):
         pen.via(x, y_vbus, "m1", "m2")
     pen.horizontal("m2", y_vbus, xpi.strip_x(0), 65.9)
     pen.rect("nwell", 59.4, 11.85, 66.35, 13.55)
@@ -446,7 +334,7 @@ def draw(layout, cell):
     pen.via(xpn3.strip_x(1), 11.1, "m1", "m2")
 
     # enb
-    pen.horizontal("m2", y_enb, heads[xnn1].center().x, 61.5)
+    pen.horizontal("m2", y_enb, heads[xnn1].center().x, x_enb)
     pen.vertical("m3", x_enb, y_enb, logic_heads[1].center().y)
     pen.via(x_enb, y_enb, "m2", "m3")
     pen.via(x_enb, logic_heads[1].center().y, "m1", "m3")
@@ -509,6 +397,83 @@ def draw(layout, cell):
     pen.vertical("m4", xph.gate_x(), 10.3, xph_gate.center().y)
     pen.via(xph.gate_x(), xph_gate.center().y, "m1", "m4")
 
+    # start hold
+    xns = pen.mos("nmos", 0.5, 0.13, 41.9, 9.3)
+    x_hold = xns.strip_x(1)
+    xpo = pen.mos("pmos", 4, 0.13, 40.34, 11.6)
+    pen.extend(xns, 1, 12.2)
+
+    # xns source on the strap of the dummy load
+    pen.extend(xns, 0, loads[5].active.top + 0.33)
+    enb_head = pen.head(xns, "top", shift=-0.3)
+
+    # xpo in a tongue of the pbias well
+    pen.rect("nwell", xpo.active.left - 0.31, xpo.active.bottom - 0.31, xpo.active.right + 0.31, 16.2)
+    xpo_gate = pen.head(xpo, "bottom")
+    pen.rect("m1", xpo_gate.left, xpo_gate.bottom, xns.strips[1].right, xpo_gate.top)
+    pen.via(xpo.strip_x(1), 12.3, "m1", "m3")
+    pen.vertical("m3", xpo.strip_x(1), 12.3, rows[2][3])
+    pen.extend(xpo, 0, 13.0)
+    pen.via(xpo.strip_x(0), 12.9, "m1", "m2")
+    pen.horizontal("m2", 12.9, 36.0, xpo.strip_x(0))
+    pen.via(36.0, 12.9, "m2", "m3")
+    pen.vertical("m3", 36.0, 12.9, row_y[2] + 0.5)
+
+    # xct over the pocket, bottom plate on the dummy load
+    pen.place("cmim", 34.9, 10.0, w="5u", l="5u")
+    pen.via(x_hold, 11.9, "m1", "tm1")
+    pen.rect("tm1", 39.0, 11.08, x_hold, 12.72)
+    pen.via(39.3, loads[5].active.top + 0.33, "m1", "m5")
+    pen.rect("m5", 39.0, loads[5].active.top + 0.15, 39.6, 9.5)
+
+    # enb to xns and up to the divider switch
+    x_riser = 44.1
+    y_hold = enb_head.center().y
+    pen.via(enb_head.center().x, y_hold, "m1", "m2")
+    pen.horizontal("m2", y_hold, enb_head.center().x, x_enb)
+    pen.via(x_enb, y_hold, "m2", "m3")
+    pen.via(x_riser, y_hold, "m2", "m3")
+    pen.vertical("m3", x_riser, y_hold, xpdiv_gate.center().y)
+    pen.rect("m1", xpdiv_gate.left, xpdiv_gate.bottom, x_riser + 0.145, xpdiv_gate.top)
+    pen.via(x_riser, xpdiv_gate.center().y, "m1", "m3")
+
+    # comparator rail switch beside the mirror rows
+    y_vdet = row_y[0] + 0.5
+    xpv = pen.mos("pmos", 2, 0.13, 27.0, 22.4)
+    pen.extend(xpv, 0, 27.45)
+    pen.via(xpv.strip_x(0), 27.3, "m1", "m2")
+    pen.strip_via(xpv, 1, y_vdet)
+    xpv_gate = pen.head(xpv, "bottom")
+    pen.via(xpv.gate_x(), xpv_gate.center().y, "m1", "m4")
+    pen.horizontal("m4", xpv_gate.center().y, xpv.gate_x(), x_riser)
+    pen.via(x_riser, xpv_gate.center().y, "m3", "m4")
+
+    # xps along the top of the mirror well, gate to the vss column
+    xps = pen.mos("pmos", 0.15, 20, 2.6, 23.75)
+    # pads on both strips, which alone are below the minimum metal1 area
+    for strip in xps.strips:
+        pen.rect("m1", strip.center().x - 0.15, strip.bottom, strip.center().x + 0.15, strip.top + 0.2)
+    pen.strip_via(xps, 1, y_vdet)
+    pen.horizontal("m2", y_vdet, xps.strip_x(1), rows[0][0].strip_x(0))
+    xps_gate = pen.head(xps, "bottom", shift=-9.5)
+    pen.horizontal("m1", xps_gate.center().y, 0.45, xps_gate.center().x)
+    pen.via(0.45, xps_gate.center().y, "m1", "m3")
+    pen.rect("nwell", xps.active.left - 0.31, xpv.active.bottom - 0.31, 29.2, 26.2)
+
+    # t over the mirror block in metal5
+    pen.via(xps.strip_x(0), y_vdet, "m1", "m5")
+    pen.horizontal("m5", y_vdet, xps.strip_x(0), x_hold)
+    pen.vertical("m5", x_hold, 11.9, y_vdet)
+
+    # vdet to the nor pull-up
+    x_nor = xpn1.strip_x(0)
+    pen.extend(xpn1, 0, 14.5)
+    pen.via(x_nor, 14.3, "m1", "m3")
+    pen.vertical("m3", x_nor, 14.3, 18.0)
+    pen.via(x_nor, 18.0, "m3", "m4")
+    pen.horizontal("m4", 18.0, 52.0, x_nor)
+    pen.via(52.0, 18.0, "m3", "m4")
+
     # signal ports
     ports["VREF"] = pen.rect("m2", x_vref - 1.0, 0.4, x_vref + 1.0, 2.4)
     pen.via(x_vref, 1.4, "m2", "m3")
@@ -519,7 +484,7 @@ def draw(layout, cell):
 
     # origin at the lower left corner
     bbox = cell.dbbox()
-    ports["EN"] = pen.rect("m2", edge_x - 2.0, en_y - 1.0, bbox.right, en_y + 1.0)
+    ports["EN"] = pen.rect("m2", edge_x - 2.0, en_y - 1.0, edge_x + 0.12, en_y + 1.0)
     shift = db.DTrans(db.DVector(-bbox.left, -bbox.bottom))
     cell.transform(shift)
     return {name: box.transformed(shift) for name, box in ports.items()}

@@ -1,16 +1,6 @@
-import math
-
 import klayout.db as db
 
-LIBRARY = "SG13_dev"
-LAYERS = {
-    "nwell": (31, 0), "psd": (14, 0), "poly": (5, 0), "cont": (6, 0),
-    "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0),
-    "v3": (49, 0), "m4": (50, 0), "v4": (66, 0), "m5": (67, 0),
-    "tv1": (125, 0), "tm1": (126, 0),
-}
-METALS = ["m1", "m2", "m3", "m4", "m5"]
-VIAS = ["v1", "v2", "v3", "v4"]
+from pen import Pen
 
 WIDTH = 104.0
 HEIGHT = 40.2
@@ -22,111 +12,68 @@ PMOS_Y = (9.4, 14.6)
 SMALL_Y = 19.8
 
 
-def via_grid(via, x1, y1, x2, y2, size=0.19, space=0.29, margin=0.06):
-    nx = max(1, math.floor((x2 - x1 - 2 * margin + space) / (size + space)))
-    ny = max(1, math.floor((y2 - y1 - 2 * margin + space) / (size + space)))
-    left = (x1 + x2 - nx * size - (nx - 1) * space) / 2
-    bottom = (y1 + y2 - ny * size - (ny - 1) * space) / 2
-    for i in range(nx):
-        for j in range(ny):
-            x = left + i * (size + space)
-            y = bottom + j * (size + space)
-            yield via, x, y, x + size, y + size
+def mos(pen, kind, x0, y0, w, ng=1):
+    pen.place(kind, x0, y0, w=f"{w * ng:g}u", l="0.5u", ng=ng)
+
+    # gate bar above the active
+    right = x0 + 0.88 * (ng - 1)
+    pen.rect("poly", x0 + 0.34, y0 + w + 0.18, right + 0.84, y0 + w + 0.48)
+    pen.rect("m1", x0 + 0.39, y0 + w + 0.20, right + 0.79, y0 + w + 0.46)
+    for k in range(ng):
+        x = x0 + 0.59 + 0.88 * k
+        pen.rect("cont", x - 0.08, y0 + w + 0.25, x + 0.08, y0 + w + 0.41)
+    return [x0 + 0.15 + 0.88 * k for k in range(ng + 1)]
 
 
-class Pen:
-    def __init__(self, layout, cell, flip=False):
-        self.layout = layout
-        self.cell = cell
-        self.flip = flip
+def fingers(pen, kind, x0, y0, w, ng, even, odd):
+    strips = mos(pen, kind, x0, y0, w, ng)
+    for k, x in enumerate(strips):
+        tap(pen, x, *(odd if k % 2 else even))
+    gate_vias(pen, x0, y0, w, ng)
 
-    def box(self, layer, x1, y1, x2, y2):
-        if self.flip:
-            x1, x2 = WIDTH - x2, WIDTH - x1
-        shape = db.DBox(x1, y1, x2, y2)
-        self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(shape)
-        return shape
 
-    def vias(self, *args, **options):
-        for shape in via_grid(*args, **options):
-            self.box(*shape)
+def gate_vias(pen, x0, y0, w, ng=1):
+    for k in range(ng):
+        x = x0 + 0.59 + 0.88 * k
+        pen.rect("v1", x - 0.095, y0 + w + 0.235, x + 0.095, y0 + w + 0.425)
 
-    def place(self, name, x, y, **params):
-        device = self.layout.create_cell(name, LIBRARY, {k: str(v) for k, v in params.items()})
-        if self.flip:
-            trans = db.DTrans(db.DTrans.M90, db.DVector(WIDTH - x, y))
-        else:
-            trans = db.DTrans(db.DVector(x, y))
-        self.cell.insert(db.DCellInstArray(device.cell_index(), trans))
 
-    def stack(self, x1, y1, x2, y2, low, high):
-        first, last = METALS.index(low), METALS.index(high)
-        for metal in METALS[first:last + 1]:
-            self.box(metal, x1, y1, x2, y2)
-        for via in VIAS[first:last]:
-            self.vias(via, x1, y1, x2, y2)
-
-    def mos(self, kind, x0, y0, w, ng=1):
-        self.place(kind, x0, y0, w=f"{w * ng:g}u", l="0.5u", ng=ng)
-
-        # gate bar above the active
-        right = x0 + 0.88 * (ng - 1)
-        self.box("poly", x0 + 0.34, y0 + w + 0.18, right + 0.84, y0 + w + 0.48)
-        self.box("m1", x0 + 0.39, y0 + w + 0.20, right + 0.79, y0 + w + 0.46)
-        for k in range(ng):
-            x = x0 + 0.59 + 0.88 * k
-            self.box("cont", x - 0.08, y0 + w + 0.25, x + 0.08, y0 + w + 0.41)
-        return [x0 + 0.15 + 0.88 * k for k in range(ng + 1)]
-
-    def fingers(self, kind, x0, y0, w, ng, even, odd):
-        strips = self.mos(kind, x0, y0, w, ng)
-        for k, x in enumerate(strips):
-            self.tap(x, *(odd if k % 2 else even))
-        self.gate_vias(x0, y0, w, ng)
-
-    def gate_vias(self, x0, y0, w, ng=1):
-        for k in range(ng):
-            x = x0 + 0.59 + 0.88 * k
-            self.box("v1", x - 0.095, y0 + w + 0.235, x + 0.095, y0 + w + 0.425)
-
-    def tap(self, x, y1, y2):
-        vias = list(via_grid("v1", x - 0.145, y1, x + 0.145, y2, space=0.22, margin=0.05))
-        self.box("m1", x - 0.145, vias[0][2] - 0.05, x + 0.145, vias[-1][4] + 0.05)
-        for shape in vias:
-            self.box(*shape)
+def tap(pen, x, y1, y2):
+    cuts = pen.grid("v1", x - 0.145, y1, x + 0.145, y2, space=0.22, margin=0.05)
+    pen.rect("m1", x - 0.145, cuts[0].bottom - 0.05, x + 0.145, cuts[-1].top + 0.05)
 
 
 def half(pen):
     # flying capacitor and top-plate rail
     pen.place("cmim", 0.6, 3.6, w="36u", l="36u")
-    pen.box("tm1", 30.0, 3.96, RAIL[1], 39.24)
-    pen.box("m5", RAIL[0], 3.0, RAIL[1], HEIGHT)
+    pen.rect("tm1", 30.0, 3.96, RAIL[1], 39.24)
+    pen.rect("m5", RAIL[0], 3.0, RAIL[1], HEIGHT)
     for x in (38.3, 39.14):
         for k in range(41):
             y = 4.5 + 0.84 * k
-            pen.box("tv1", x, y, x + 0.42, y + 0.42)
+            pen.rect("tv1", x, y, x + 0.42, y + 0.42)
 
     # bottom-plate tab
-    pen.box("m5", 10.0, 0.3, 26.0, 3.2)
+    pen.rect("m5", 10.0, 0.3, 26.0, 3.2)
     pen.stack(10.0, 0.3, 26.0, 2.8, "m2", "m5")
-    pen.box("m2", 10.0, 0.0, 26.0, 2.8)
+    pen.rect("m2", 10.0, 0.0, 26.0, 2.8)
 
     # charge switch
-    pen.fingers("nmos", 42.0, NMOS_Y, 2.0, 6, (NMOS_Y + 0.05, NMOS_Y + 0.85), (NMOS_Y + 1.15, NMOS_Y + 1.90))
-    pen.box("m2", 42.0, NMOS_Y + 0.05, 48.2, NMOS_Y + 0.85)
-    pen.box("m2", 41.7, NMOS_Y + 1.15, 46.8, NMOS_Y + 1.90)
-    pen.box("m2", RAIL[1], 5.5, 41.7, NMOS_Y + 1.90)
+    fingers(pen, "nmos", 42.0, NMOS_Y, 2.0, 6, (NMOS_Y + 0.05, NMOS_Y + 0.85), (NMOS_Y + 1.15, NMOS_Y + 1.90))
+    pen.rect("m2", 42.0, NMOS_Y + 0.05, 48.2, NMOS_Y + 0.85)
+    pen.rect("m2", 41.7, NMOS_Y + 1.15, 46.8, NMOS_Y + 1.90)
+    pen.rect("m2", RAIL[1], 5.5, 41.7, NMOS_Y + 1.90)
     pen.stack(RAIL[0], 5.5, RAIL[1], NMOS_Y + 1.90, "m2", "m5")
-    pen.box("m2", 42.39, NMOS_Y + 2.16, COLLECTOR[1], NMOS_Y + 2.50)
+    pen.rect("m2", 42.39, NMOS_Y + 2.16, COLLECTOR[1], NMOS_Y + 2.50)
 
     # transfer switch, two rows of eight fingers
     for y0 in PMOS_Y:
-        pen.fingers("pmos", 41.5, y0, 4.0, 8, (y0 + 0.05, y0 + 1.80), (y0 + 2.20, y0 + 3.85))
-        pen.box("m2", 41.45, y0 + 0.05, SPINE[0], y0 + 1.80)
-        pen.box("m2", 48.3, y0 + 0.05, SPINE[0], y0 + 3.85)
-        pen.box("m2", RAIL[1], y0 + 2.20, 48.0, y0 + 3.85)
+        fingers(pen, "pmos", 41.5, y0, 4.0, 8, (y0 + 0.05, y0 + 1.80), (y0 + 2.20, y0 + 3.85))
+        pen.rect("m2", 41.45, y0 + 0.05, SPINE[0], y0 + 1.80)
+        pen.rect("m2", 48.3, y0 + 0.05, SPINE[0], y0 + 3.85)
+        pen.rect("m2", RAIL[1], y0 + 2.20, 48.0, y0 + 3.85)
         pen.stack(RAIL[0], y0 + 2.20, RAIL[1], y0 + 3.85, "m2", "m5")
-        pen.box("m2", 41.89, y0 + 4.15, COLLECTOR[1], y0 + 4.50)
+        pen.rect("m2", 41.89, y0 + 4.15, COLLECTOR[1], y0 + 4.50)
 
     # well selection and clamp, named as on the first side
     y0 = SMALL_Y
@@ -136,75 +83,75 @@ def half(pen):
     devices = {"XW1B": (42.8, 4.0, well, output), "XD1": (44.6, 4.0, plate, output),
                "XW1A": (46.4, 2.0, plate, well), "XW1C": (48.2, 2.0, plate, well)}
     for x0, w, left, right in devices.values():
-        strips = pen.mos("pmos", x0, y0, w)
-        pen.tap(strips[0], *left)
-        pen.tap(strips[1], *right)
+        strips = mos(pen, "pmos", x0, y0, w)
+        tap(pen, strips[0], *left)
+        tap(pen, strips[1], *right)
     # one pSD over the row, since the devices' own implants sit closer than pSD.b allows
-    pen.box("psd", 42.62, y0 - 0.3, 49.56, y0 + 4.3)
-    pen.box("m2", RAIL[1], plate[0], 48.6, plate[1])
+    pen.rect("psd", 42.62, y0 - 0.3, 49.56, y0 + 4.3)
+    pen.rect("m2", RAIL[1], plate[0], 48.6, plate[1])
     pen.stack(RAIL[0], plate[0], RAIL[1], plate[1], "m2", "m5")
-    pen.box("m2", 43.6, output[0], SPINE[0], output[1])
-    pen.box("m2", 41.3, well[0], 49.45, well[1])
+    pen.rect("m2", 43.6, output[0], SPINE[0], output[1])
+    pen.rect("m2", 41.3, well[0], 49.45, well[1])
 
     # selector gate on its own plate
     x0 = devices["XW1B"][0]
-    pen.gate_vias(x0, y0, 4.0)
-    pen.box("m2", RAIL[1], y0 + 4.15, x0 + 0.84, y0 + 4.51)
+    gate_vias(pen, x0, y0, 4.0)
+    pen.rect("m2", RAIL[1], y0 + 4.15, x0 + 0.84, y0 + 4.51)
     pen.stack(RAIL[0], y0 + 4.15, RAIL[1], y0 + 4.51, "m2", "m5")
 
     # clamp and selector gates on vout
     x0 = devices["XD1"][0]
     x1 = devices["XW1A"][0]
-    pen.box("m1", x0 + 0.39, y0 + 4.20, x1 + 0.74, y0 + 4.46)
-    pen.box("m1", x0 + 0.95, y0 + 4.00, x0 + 1.11, y0 + 4.46)
-    pen.box("m1", x1 + 0.44, y0 + 2.20, x1 + 0.74, y0 + 4.46)
+    pen.rect("m1", x0 + 0.39, y0 + 4.20, x1 + 0.74, y0 + 4.46)
+    pen.rect("m1", x0 + 0.95, y0 + 4.00, x0 + 1.11, y0 + 4.46)
+    pen.rect("m1", x1 + 0.44, y0 + 2.20, x1 + 0.74, y0 + 4.46)
 
     # selector gate on the opposite plate
     x0 = devices["XW1C"][0]
-    pen.gate_vias(x0, y0, 2.0)
-    pen.box("m2", x0 + 0.39, y0 + 2.16, COLLECTOR[1], y0 + 2.50)
+    gate_vias(pen, x0, y0, 2.0)
+    pen.rect("m2", x0 + 0.39, y0 + 2.16, COLLECTOR[1], y0 + 2.50)
 
     # gate collector and cross line
-    pen.box("m3", COLLECTOR[0], NMOS_Y + 2.10, COLLECTOR[1], y0 + 2.60)
+    pen.rect("m3", COLLECTOR[0], NMOS_Y + 2.10, COLLECTOR[1], y0 + 2.60)
     for y in (NMOS_Y + 2.16, PMOS_Y[0] + 4.15, PMOS_Y[1] + 4.15, y0 + 2.16):
-        pen.vias("v2", COLLECTOR[0], y, COLLECTOR[1], y + 0.34, margin=0.05)
+        pen.grid("v2", COLLECTOR[0], y, COLLECTOR[1], y + 0.34, margin=0.05)
     # the two sides' cross lines run at different heights so that they pass each other
     cross = (15.9, 16.9) if pen.flip else (14.4, 15.4)
-    pen.box("m4", COLLECTOR[0], cross[0], WIDTH - RAIL[0], cross[1])
-    pen.vias("v3", COLLECTOR[0], cross[0], COLLECTOR[1], cross[1])
-    pen.vias("v4", WIDTH - RAIL[1], cross[0], WIDTH - RAIL[0], cross[1])
+    pen.rect("m4", COLLECTOR[0], cross[0], WIDTH - RAIL[0], cross[1])
+    pen.grid("v3", COLLECTOR[0], cross[0], COLLECTOR[1], cross[1])
+    pen.grid("v4", WIDTH - RAIL[1], cross[0], WIDTH - RAIL[0], cross[1])
 
     # well, tie and coupling capacitor
-    pen.box("nwell", 40.9, 8.8, 50.6, 26.6)
+    pen.rect("nwell", 40.9, 8.8, 50.6, 26.6)
     pen.place("ntap1", 41.2, y0, w="1u", l="6.5u")
-    pen.vias("v1", 41.2, well[0], 42.2, well[1], space=0.22, margin=0.05)
+    pen.grid("v1", 41.2, well[0], 42.2, well[1], space=0.22, margin=0.05)
     pen.stack(41.2, 25.2, 42.2, 26.2, "m1", "m5")
     pen.place("cmim", 42.0, 26.6, w="8u", l="8u")
-    pen.box("tm1", RAIL[0], 28.0, 45.0, 31.8)
+    pen.rect("tm1", RAIL[0], 28.0, 45.0, 31.8)
 
 
 def draw(layout, cell):
     half(Pen(layout, cell))
-    half(Pen(layout, cell, flip=True))
+    half(Pen(layout, cell, flip=WIDTH))
     pen = Pen(layout, cell)
 
     # substrate tie under both charge switches
     pen.place("ptap1", 41.8, 3.3, w="20.4u", l="0.8u")
-    pen.vias("v1", 41.9, 3.38, 47.5, 4.02, space=0.22, margin=0.05)
-    pen.vias("v1", 56.5, 3.38, 62.1, 4.02, space=0.22, margin=0.05)
-    pen.box("m2", 56.4, 3.2, WIDTH, 4.9)
-    pen.box("m2", 66.5, 3.2, WIDTH, 7.2)
-    pen.box("m3", 41.4, 3.3, 62.6, 4.05)
-    pen.vias("v2", 41.4, 3.3, 47.6, 4.05)
-    pen.vias("v2", 56.4, 3.3, 62.6, 4.05)
+    pen.grid("v1", 41.9, 3.38, 47.5, 4.02, space=0.22, margin=0.05)
+    pen.grid("v1", 56.5, 3.38, 62.1, 4.02, space=0.22, margin=0.05)
+    pen.rect("m2", 56.4, 3.2, WIDTH, 4.9)
+    pen.rect("m2", 66.5, 3.2, WIDTH, 7.2)
+    pen.rect("m3", 41.4, 3.3, 62.6, 4.05)
+    pen.grid("v2", 41.4, 3.3, 47.6, 4.05)
+    pen.grid("v2", 56.4, 3.3, 62.6, 4.05)
 
     # output spine, under the second capacitor to the right edge
-    pen.box("m2", SPINE[0], 9.45, SPINE[1], 39.0)
-    pen.box("m2", SPINE[0], 35.0, WIDTH, 39.0)
+    pen.rect("m2", SPINE[0], 9.45, SPINE[1], 39.0)
+    pen.rect("m2", SPINE[0], 35.0, WIDTH, 39.0)
 
     return {
-        "VIN": pen.box("m2", 48.2, 0.0, 55.8, 6.05),
-        "VSS": pen.box("m2", 41.4, 0.0, 47.6, 4.1),
+        "VIN": pen.rect("m2", 48.2, 0.0, 55.8, 6.05),
+        "VSS": pen.rect("m2", 41.4, 0.0, 47.6, 4.1),
         "PH1": db.DBox(10.0, 0.0, 26.0, 2.8),
         "PH2": db.DBox(WIDTH - 26.0, 0.0, WIDTH - 10.0, 2.8),
         "VOUT": db.DBox(WIDTH - 4.0, 35.0, WIDTH, 39.0),

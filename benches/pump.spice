@@ -25,9 +25,11 @@ rdetoff detoff_src detoff 1k
 rdeton vctl deton 1k
 xcore vin vout 0 ph1 ph2 vref detoff deton det core
 
-* output: free on the output capacitor first, then held
-.param holding=0 vheld=0
-xcap vout 0 outcap
+* output: free on the output capacitor first, then held, then open without
+* the capacitor for the unloaded level and held just below it
+.param holding=0 vheld=0 unloaded=0
+xcap vcap 0 outcap
+rcap vout vcap {1m + unloaded * 1e12}
 vhold hold 0 {vheld}
 rhold hold vout {10 + (1 - holding) * 1e12}
 
@@ -51,11 +53,19 @@ let forward = 0
 let stress = 0
 let oxide = vector(3) * 0
 let drive = 9
+let open_level = 0
 
-* pass 0 starts from an empty output, passes 1 to 3 hold it
+* pass 0 starts from an empty output, passes 1 to 3 hold it and pass 4
+* leaves it open without its capacitor
 let pass = 0
-while pass lt 4
-  if pass gt 0
+while pass lt 5
+  if pass eq 4
+    alterparam holding = 0
+    alterparam unloaded = 1
+    alterparam vheld = 1.0
+    reset
+  end
+  if pass gt 0 and pass lt 4
     alterparam holding = 1
     if pass eq 1
       alterparam vheld = 0.5
@@ -70,6 +80,14 @@ while pass lt 4
   end
   tran 0.1n 1u 0 0.2n
 
+  if pass eq 4
+    meas tran unloaded_level avg v(vout) from=0.8u to=1u
+    let const.open_level = unloaded_level
+  end
+
+  * the open pass is a model point, never an operating state, so it stays
+  * out of the stress figures
+  if pass lt 4
   * the start counts while the output is below its regulated level, a hold
   * from its enable, since re-enabling a charged output is a start too
   if pass eq 0
@@ -131,12 +149,16 @@ while pass lt 4
     let least = min(min(gate_n1, gate_n2), min(gate_p1, gate_p2))
     let const.drive = least
   end
+  end
   let pass = pass + 1
 end
 
 let iout_050_ua = currents[1]
 let iout_080_ua = currents[2]
 let iout_099_ua = currents[3]
+* knee from the open level through the hold at 0.99 V
+let voc_v = open_level
+let rout_kohm = 1e3 * (voc_v - 0.99) / iout_099_ua
 let overdrive_v = drive
 let fwd_bias_v = forward
 let vstress_v = stress
@@ -146,5 +168,6 @@ let vox_select_v = oxide[2]
 let vox_v = max(max(oxide[0], oxide[1]), oxide[2])
 print iout_050_ua iout_080_ua iout_099_ua overdrive_v fwd_bias_v vstress_v
 print vox_v vox_charge_v vox_transfer_v vox_select_v
+print voc_v rout_kohm
 .endc
 .end

@@ -1,4 +1,5 @@
-PYTHON ?= python3
+# the distribution's python, which .ci/run gives pytest and numpy
+PYTHON ?= /usr/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VVP := build/rtl/pgood.vvp
 CORE_GDS := build/layout/core.gds

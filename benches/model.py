@@ -1,0 +1,245 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path.cwd()
+sys.path.insert(0, str(ROOT / "model"))
+import fit
+
+VIN_ENDS = {"LO": 0.65, "HI": 0.9}
+CELLS = ("powergate", "ring_osc", "nonoverlap", "taper", "core", "ls_det", "outcap")
+STOP = 16e-6
+T_ENABLE = 100.5e-9
+WORKERS = 2
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+osdi {kit}/osdi/psp103.osdi
+osdi {kit}/osdi/psp103_nqs.osdi
+osdi {kit}/osdi/r3_cmc.osdi
+osdi {kit}/osdi/mosvar.osdi
+"""
+
+CAPACITOR_DECK = """xcap vout 0 outcap
+icharge 0 vout 1u
+.ic v(vout)=0
+.control
+set num_threads=1
+tran 1n 1u 0 10n
+meas tran v_end find v(vout) at=1u
+let cout_pf = 1e12 * 1u * 1u / v_end
+print cout_pf
+.endc
+.end
+"""
+
+WAKE_CONTROL = """.control
+set num_threads=1
+save vout pgood
+tran 0.2n {stop} 0 0.5n
+wrdata circuit.txt v(vout) v(pgood)
+.endc
+.end
+"""
+
+
+class Failure(Exception):
+    pass
+
+
+def header(vdd):
+    text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    text, count = re.subn(r"^\.param vdd=\S+$", f".param vdd={vdd}", text, flags=re.M)
+    if count != 1:
+        raise Failure("the header sets no single .param vdd")
+    return text
+
+
+def extracted():
+    return "extracted" in Path(os.environ["SIGNOFF_NETLIST"]).read_text().split(".subckt core", 1)[0]
+
+
+def flatten_probes(text):
+    # the extracted core is flat, so a net x1.n below a core instance is x1_n
+    cores = re.findall(r"^(x\w+)\s.*\score\s*$", text, re.M | re.I)
+    for core in cores:
+        text = re.sub(rf"\b{core}\.(\w+)\.(\w+)", rf"{core}.\1_\2", text)
+    return text
+
+
+def body(deck):
+    # cells come from the sign-off netlist, levels above them are read in
+    lines = []
+    for line in deck.splitlines()[1:]:
+        found = re.match(r"\.include\s+ip/(\w+)\.spice\s*$", line)
+        if found and found.group(1) in CELLS:
+            continue
+        if found:
+            lines.extend(Path(ROOT / "ip" / f"{found.group(1)}.spice").read_text().splitlines())
+            continue
+        lines.append(line.replace("$ROOT", str(ROOT)))
+    text = "\n".join(lines) + "\n"
+    return flatten_probes(text) if extracted() else text
+
+
+def simulate(name, vdd, text, title):
+    folder = Path(os.environ["SIGNOFF_DIR"]) / name
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    (folder / ".spiceinit").write_text(SPICEINIT.format(kit=kit))
+    deck = f"{title}\n{header(vdd)}.include {os.environ['SIGNOFF_NETLIST']}\n{text}"
+    (folder / "run.sp").write_text(deck)
+    with open(folder / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                              stderr=subprocess.STDOUT)
+    output = (folder / "run.log").read_text()
+    if done.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|timestep too small",
+                                         output, re.M | re.I):
+        raise Failure(f"ngspice failed in {folder}")
+    figures = {key: float(value) for key, value in
+               re.findall(r"^(\w+)\s+=\s+([-+0-9.eE]+)\s*$", output, re.M)}
+    return folder, figures
+
+
+def need(figures, name, where):
+    if name not in figures:
+        raise Failure(f"{where} printed no {name}")
+    return figures[name]
+
+
+def bench(name):
+    return (ROOT / "benches" / f"{name}.spice").read_text()
+
+
+def block_runs(vdd):
+    runs = {}
+    for end, vin in VIN_ENDS.items():
+        runs[f"ring_{end}"] = (vin, body(bench("ring")), "model ring")
+        runs[f"pump_{end}"] = (vin, body(bench("pump")), "model pump")
+    runs["detector"] = (vdd, body(bench("detector")), "model detector")
+    runs["capacitor"] = (vdd, CAPACITOR_DECK, "model output capacitor")
+    return runs
+
+
+def wake_run(vdd):
+    # the wakeup bench's circuit with a control block that writes the record
+    circuit = body(bench("wakeup").split(".control")[0])
+    return vdd, circuit + WAKE_CONTROL.format(stop=STOP), "model transistor wake-up"
+
+
+def parameters(results):
+    values = {}
+    fits = {}
+    detector = results["detector"]
+    for end in VIN_ENDS:
+        ring = results[f"ring_{end}"]
+        pump = results[f"pump_{end}"]
+        held = {0.5: need(pump, "iout_050_ua", "pump") * 1e-6,
+                0.8: need(pump, "iout_080_ua", "pump") * 1e-6,
+                0.99: need(pump, "iout_099_ua", "pump") * 1e-6}
+        knee = fit.pump_fit(held, need(pump, "voc_v", "pump"), (0.99, held[0.99]))
+        fits[end] = (knee, held[0.8])
+        values[f"F_OSC_{end}"] = need(ring, "f_mhz", "ring") * 1e6
+        values[f"ISAT_{end}"] = knee.isat
+        values[f"VOC_{end}"] = knee.voc
+        values[f"ROUT_{end}"] = knee.rout
+
+        # the detector runs from the output, so one run serves both input ends
+        values[f"IQ_{end}"] = need(detector, "iout_ua", "detector") * 1e-6
+        values[f"V_TRIP_{end}"] = need(detector, "trip_up_v", "detector")
+        values[f"V_HYST_{end}"] = need(detector, "hysteresis_mv", "detector") * 1e-3
+        values[f"DELAY_RISE_{end}"] = need(detector, "delay_ns", "detector") * 1e-9
+        values[f"DELAY_FALL_{end}"] = need(detector, "delay_down_ns", "detector") * 1e-9
+        values[f"T_START_{end}"] = need(detector, "det_start_ns", "detector") * 1e-9
+    values["V_LOCKOUT"] = 0.65
+    values["C_OUT"] = need(results["capacitor"], "cout_pf", "capacitor") * 1e-12
+    return values, fits
+
+
+def run_model(values, vdd, iload):
+    folder = Path(os.environ["SIGNOFF_DIR"]) / "model"
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    (folder / "hoswake_params.svh").write_text(fit.params_include(values))
+    sources = [ROOT / "model/hoswake.sv", ROOT / "model/wakeup_tb.sv", ROOT / "rtl/pgood_ctrl.sv"]
+    compile_ = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(folder), "-o",
+                               str(folder / "wakeup.vvp"), *map(str, sources)],
+                              capture_output=True, text=True)
+    (folder / "compile.log").write_text(compile_.stdout + compile_.stderr)
+    if compile_.returncode != 0:
+        raise Failure(f"iverilog failed, see {folder / 'compile.log'}")
+    record = folder / "wake.txt"
+    run = subprocess.run(["vvp", "-n", str(folder / "wakeup.vvp"), f"+vin={vdd}", f"+iload={iload}",
+                          f"+stop={STOP}", f"+out={record}"], capture_output=True, text=True)
+    (folder / "run.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise Failure(f"the model run failed, see {folder / 'run.log'}")
+    return fit.read_wake(record)
+
+
+def circuit_record(folder):
+    rows = []
+    for number, line in enumerate((folder / "circuit.txt").read_text().splitlines(), start=1):
+        fields = line.split()
+        if len(fields) != 4:
+            raise Failure(f"circuit.txt:{number}: {len(fields)} fields, expected 4")
+        rows.append((float(fields[0]), float(fields[1]), float(fields[3])))
+    if len(rows) < 2:
+        raise Failure("circuit.txt holds fewer than two samples")
+    return [list(column) for column in zip(*rows)]
+
+
+def spice_number(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+    found = re.fullmatch(r"([-+0-9.eE]+)([fpnumk]?)", text.strip())
+    if not found:
+        raise Failure(f"not a number: {text!r}")
+    return float(found.group(1)) * scale.get(found.group(2), 1.0)
+
+
+def main():
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    iload = spice_number(os.environ.get("SIGNOFF_ILOAD", "5u"))
+
+    # block benches and the transistor wake-up at this corner
+    jobs = {"wakeup": wake_run(vdd), **block_runs(vdd)}
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {name: pool.submit(simulate, name, *job) for name, job in jobs.items()}
+        done = {name: future.result() for name, future in futures.items()}
+    results = {name: figures for name, (folder, figures) in done.items()}
+
+    # model parameters and its pump against the circuit at 0.8 V
+    values, fits = parameters(results)
+    for name in fit.PARAMETERS:
+        print(f"{name.lower()} = {values[name]:.6g}")
+    errors = []
+    for end, (knee, circuit) in fits.items():
+        model = fit.pump_current(0.8, knee)
+        errors.append(fit.error_pct(model, circuit))
+        print(f"iout_080_circuit_{end.lower()}_ua = {1e6 * circuit:.4g}")
+        print(f"iout_080_model_{end.lower()}_ua = {1e6 * model:.4g}")
+    print(f"pump_error_pct = {fit.worst(errors):.4g}")
+
+    # both wake-ups by one definition
+    circuit = fit.wake_time(*circuit_record(done["wakeup"][0]), T_ENABLE)
+    model = fit.wake_time(*run_model(values, vdd, iload), T_ENABLE)
+    if circuit is None or model is None:
+        raise Failure(f"a wake-up did not settle by {STOP * 1e6:g} us: "
+                      f"circuit {circuit}, model {model}")
+    print(f"t_wake_us = {1e6 * circuit:.4g}")
+    print(f"model_t_wake_us = {1e6 * model:.4g}")
+    print(f"wakeup_error_pct = {fit.error_pct(model, circuit):.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (Failure, ValueError, KeyError, OSError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

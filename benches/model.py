@@ -123,6 +123,7 @@ def block_runs(vdd):
         runs[f"ring_{end}"] = (vin, body(bench("ring")), "model ring")
         runs[f"pump_{end}"] = (vin, body(bench("pump")), "model pump")
     runs["detector"] = (vdd, body(bench("detector")), "model detector")
+    runs["detector_start"] = (vdd, body(bench("detector_start")), "model detector start")
     runs["capacitor"] = (vdd, CAPACITOR_DECK, "model output capacitor")
     return runs
 
@@ -156,7 +157,7 @@ def parameters(results):
         values[f"V_HYST_{end}"] = need(detector, "hysteresis_mv", "detector") * 1e-3
         values[f"DELAY_RISE_{end}"] = need(detector, "delay_ns", "detector") * 1e-9
         values[f"DELAY_FALL_{end}"] = need(detector, "delay_down_ns", "detector") * 1e-9
-        values[f"T_START_{end}"] = need(detector, "det_start_ns", "detector") * 1e-9
+        values[f"T_START_{end}"] = need(results["detector_start"], "det_start_ns", "detector start") * 1e-9
     values["V_LOCKOUT"] = 0.65
     values["C_OUT"] = need(results["capacitor"], "cout_pf", "capacitor") * 1e-12
     return values, fits

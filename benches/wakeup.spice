@@ -35,7 +35,7 @@ rpgood pgood 0 1meg
 .control
 set num_threads=1
 save vout pgood en trip
-tran 0.2n 22u 0 0.5n
+tran 0.2n 16u 0 0.5n
 
 * settled: 1 us running mean within 3% of final, with pgood high
 linearize v(vout) v(pgood)

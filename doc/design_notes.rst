@@ -48,6 +48,14 @@ Departures from the architecture
        DET could rise. The lockout draws up to 58 nA from EN at fast, a load
        on the control domain beside ls_det.
    * - detector
+     - The divider switch is a PMOS at the top of the divider, gated by ENB,
+       and the comparator's bias mirrors run from VDET, a rail switched from
+       VOUT by a PMOS on ENB. The lead capacitor is split between the switched
+       top of the divider (4 x 4 um) and VOUT (5.6 x 5.6 um). A start hold
+       (XPS, XCT, XPO) holds OUT3 high for about 0.1 to 0.3 us after EN rises.
+     - The detector must call for pumping until it can decide when EN rises
+       on a charged output. See the section on the detector start.
+   * - detector
      - The loop delay is 36 to 48 ns on the schematic and 37 to 50 ns
        extracted, against 20 to 25 ns in the ripple budget.
      - Matching and speed trade at about 1 uA of comparator current. The
@@ -185,9 +193,8 @@ Design failures
        recover, and PGOOD drops once, 0.5 us after rising. Found by
        ``signoff sim signoff/hoswake.toml pgood_hold --corner slow --at clkphase=0``;
        the CI run gave one drop at each of the four clock phases at slow.
-     - Not mended. A faster bias start, such as a capacitor across the bias
-       chain that pulls PBIAS down when EN rises, needs the detector drawn
-       again; listed in signoff/pending.
+     - Mended by the start changes of the detector, which the section on the
+       detector start gives.
    * - core layout
      - The first VSS strap between doubler and detector ran along the
        detector's left edge on Metal2 and touched its VOUT line: LVS showed
@@ -419,33 +426,211 @@ CI run that the README names (``build/signoff/hoswake/spec/modes/*/run.log``):
      - slow
      - fast
    * - burst that EN cuts (ns)
-     - 137
-     - 223
-     - 112
+     - 142
+     - 241
+     - 111
    * - DET when EN falls (uV)
-     - 4
-     - -2
-     - 23
+     - 3
+     - 3
+     - -17
    * - VOUT when EN rises (V)
-     - 0.743
-     - 0.762
-     - 0.711
+     - 0.748
+     - 0.763
+     - 0.717
    * - highest plate drive while EN is low (mV)
-     - 0.093
-     - 0.54
-     - 0.016
+     - 0.076
+     - 20.5
+     - 0.017
    * - re-wake to within 3 % (us)
-     - 2.64
-     - 4.35
-     - 1.92
+     - 1.56
+     - 2.70
+     - 1.27
    * - VOUT 19 to 20 us into the ramp (V)
      - 0.998
-     - 0.997
      - 0.996
+     - 0.995
 
 The output capacitor drains by about 0.25 V in the 5 us without the pump,
 so the re-wake starts well below the lower trip and above the detector's
-lockout release.
+lockout release. The plate drive is read from 100 ns after EN falls, and at
+slow its largest value (20.5 mV) stands at the start of that window, on the
+decay of the cut burst's last plate edge. The CI run of the first drawn core
+gave 0.54 mV there. The re-wake became shorter with the
+detector's start hold, which lets the pump run from the moment EN rises.
+
+Detector start
+--------------
+
+When EN rises on a charged output, the detector must call for pumping until
+it can decide. In the first drawn core it reported a regulated output
+instead, for 754 to 1763 ns (detector bench copy with the output held at
+0.90 V, extracted). Two states of power-down caused it. The divider was
+opened at its foot, so the tap floated up to VOUT and fell back through the
+5.4 MOhm divider after EN rose. PBIAS rested at VOUT and fell through the
+3.3 MOhm bias chain onto about 0.5 pF of mirror gates, so the third stage's
+load stayed off and OUT3 low. The stages that wake from 0 V also pass through
+a regulated-looking state on the way up: the second stage's output, with the
+smaller node, rises ahead of its diode side for about 0.1 us at slow.
+
+A deck of its own, ``benches/detector_start.spice`` (bench detector_start),
+holds two copies of the core with EN rising at 1 us after a long power-down,
+the output held at 0.90 V (below the lower trip) in one and at 1.05 V (above
+the upper trip) in the other. It prints det_false_high_ns, the time DET is
+high in the first copy, and det_start_ns, the time until DET first rises in
+the second. It is kept apart from the detector bench, so that the 40 seeds of
+vout_sigma do not simulate the two copies. The detector bench now drives ENB
+as the complement of EN, which the switches on ENB need. The attempts below ran in
+scratch copies of that case on the schematic and give the time DET is high
+with the output held at 0.90 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - slow
+     - tt
+     - fast
+   * - as drawn
+     - 1594 ns
+     - 1146 ns
+     - 715 ns
+   * - 12 x 12 um capacitor from PBIAS to the foot of the bias chain, which
+       falls when EN rises
+     - 1352 ns
+     - not run
+     - 640 ns
+   * - divider switch at the top, so the divider rests at 0 V, with the whole
+       lead on the switched top; the tap landed at 0.55 V
+     - 585 ns
+     - 343 ns
+     - 162 ns
+   * - lead split, 4 x 4 um on the switched top and 5.6 x 5.6 um on VOUT,
+       so the tap lands under its ratio
+     - 133 ns
+     - 92 ns
+     - 60 ns
+   * - plus a start hold, a PBIAS mirror charging 3.5 x 3.5 um, with a
+       10 x 10 um kick capacitor
+     - 0
+     - 0
+     - 0
+   * - the same without the kick capacitor and with 5 x 5 um
+     - 0
+     - 0
+     - 0
+   * - comparator rail switched (VDET), so PBIAS starts from 0 V; hold as
+       before with a 1 x 0.13 um hold PMOS
+     - 115 ns
+     - 81 ns
+     - 53 ns
+   * - hold current from a 0.15 x 20 um PMOS with its gate on VSS, 3 x 3 um,
+       4 x 0.13 um hold PMOS
+     - 38.6 ns
+     - 0
+     - 0
+   * - the same with 5 x 5 um (kept)
+     - 0
+     - 0
+     - 0
+
+The kick capacitor brought PBIAS near its level in tens of ns, but it ties
+PBIAS to ground, so on the detector bench's 1.5 mV/ns ramps the bias lagged
+VOUT. The falling delay at slow went from 91 to 149 ns and the rising delay
+from 42 to 25 ns, and it was dropped. Without it, a hold charged from a PBIAS
+mirror needs 0.5 to 1 us to outlast the bias chain, so at fast the pump would
+run that long on a charged output, about 0.7 V of rise. The switched
+comparator rail makes the bias start strong instead, because PBIAS is at 0 V
+when VDET comes up. A hold charged from the PBIAS mirrors then ended within
+20 ns, so its current comes from a long PMOS whose current does not follow
+PBIAS. A 1 x 0.13 um hold PMOS lost against XN5 driven from a full OUT2
+(OUT3 at 0.35 V, ss and 0 C), so it is 4 um wide. The NOR's pull-up moved to
+VDET too, which removed a glitch of DET in the first nanosecond, before OUT3
+had risen. The kept circuit also gave 0 ns with the output held at 0.98 V.
+
+The detector bench on the schematic, before and after
+(``signoff sim signoff/hoswake.toml detector --corner tt,slow,fast --schematic``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt before
+     - tt after
+     - slow before
+     - slow after
+     - fast before
+     - fast after
+   * - level (mV)
+     - 0.31
+     - 0.71
+     - 0.99
+     - 1.33
+     - -0.29
+     - 2.36
+   * - hysteresis (mV)
+     - 11.3
+     - 11.7
+     - 9.7
+     - 10.2
+     - 15.0
+     - 17.4
+   * - delay, rising (ns)
+     - 36.4
+     - 37.7
+     - 41.9
+     - 43.2
+     - 32.0
+     - 32.2
+   * - delay, falling (ns)
+     - 64.4
+     - 75.2
+     - 90.7
+     - 107.8
+     - 44.4
+     - 50.6
+   * - comparator current (uA)
+     - 1.05
+     - 1.24
+     - 0.68
+     - 0.85
+     - 1.92
+     - 2.14
+   * - det_false_high_ns
+     - 1144
+     - 0
+     - 1397
+     - 0
+     - 714
+     - 0
+   * - det_start_ns
+     - 0.5
+     - 760
+     - 0.7
+     - 992
+     - 0.4
+     - 530
+
+The falling delay grew with the wider hold PMOS on OUT3, and the hysteresis
+at fast with the NOR's pull-up on VDET. The comparator current is now taken
+against a detector that is wholly off with EN low, where the divider's leakage
+used to be subtracted. At fast it is 2.14 uA, over the 2 uA of the
+architecture's budget, which no row holds. det_start_ns with the output held
+at 1.05 V is set by the tap, which lands under its ratio and settles through
+the divider. With a rising output the lead capacitors carry the rise to the
+tap, so the burst after such an enable ends sooner.
+
+In the CI run that the README names, with the core extracted,
+det_false_high_ns was 0 at every corner, det_start_ns was 808, 1054 and
+562 ns at tt, slow and fast, and pgood_hold gave no drop at any of its
+twelve points.
+
+The cost is an overshoot when EN rises on an output that is already at its
+trip. A copy of the pgood_hold deck at fast with 0.9 V in, no load and the
+output at 1.00 V (schematic, run by hand outside CI) peaked at 1.285 V,
+256 ns after EN rose, and came back to 1.006 V on average over 10 to 15 us.
+The peak stays under the 1.32 V rating of the thin-oxide devices of the
+always-on domain, but no row holds it. A shorter start needs the divider to
+settle faster than its 5.4 MOhm allow, which is not built.
 
 Layout of the core
 ------------------
@@ -462,7 +647,23 @@ tie runs under both charge switches. The detector's
 divider is one array of rhigh units in the order dummy, R4, R3, R5, R6, R7,
 R2, R8, R9, R1, R10, dummy, then the six bias units. The comparator's PMOS
 pair and its NMOS loads are each a dummy-ABBA-dummy row. The ports are
-labelled on Metal2 in the top cell.
+labelled on Metal2 in the top cell. Both blocks draw through one small module,
+``layout/pen.py``.
+
+The detector's start changes were drawn inside its outline, so the core kept
+its size. The two lead capacitors and the divider switch XPDIV sit where the
+7 x 7 um lead and the switch at the divider's foot were. The source straps of
+the four PBIAS mirror rows were cut from VOUT and carry VDET, fed by XPV at
+the left of the rows, while the well tie stays on VOUT. The 20 um XPS lies
+along the top of the mirror well, and XCT, XPO and XNS fill the pocket
+between the NMOS loads and the mirror rows. ``layout/xor.py`` compares two
+GDS files layer by layer. Moving the drawing code into ``layout/pen.py`` left
+the GDS unchanged (XOR 0 um2 on all 31 layers). After the redraw,
+``$PYTHON_EXE layout/xor.py build/layout/core.gds before.gds --outside
+114.5,31,153.5,45.5 153.5,34.5,175.5,38.5 107.5,24,153.5,31 142,11,153.5,24
+153.5,10,170,31`` gave 0 um2 and no moved label outside those five boxes,
+which hold the changed devices and their wiring. The doubler, the matched
+rows, the divider array and the rails lie outside them.
 
 signoff's drc runs the kit's main deck and its maximal deck, whose rules
 include LU.b and the wide-line spacing rules, so no own script measures
@@ -500,6 +701,11 @@ those. Both decks and LVS pass on the core.
 
 Extraction against the schematic
 --------------------------------
+
+The tables of this section were taken on the core before the detector's
+start changes. The section on the detector start gives the detector bench on
+the schematic after them, and the README gives the CI figures with the core
+extracted.
 
 The detector bench on the schematic
 (``signoff sim signoff/hoswake.toml detector --corner tt,slow,fast --schematic``)
@@ -734,6 +940,172 @@ wake-up at that crossing,
 ``signoff sim crossings/hoswake.toml wakeup --corner ss_cold_bcs``, took
 11.9 us against 20 us, with the 17 pF reservoir.
 
+Real-number model
+-----------------
+
+``model/hoswake.sv`` is a timed real-number model of the macro for chip
+simulation, with ``rtl/pgood_ctrl.sv`` beside it for PGOOD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - type
+     - description
+   * - VIN
+     - input real
+     - input rail (V)
+   * - VOUT
+     - output real
+     - regulated rail (V)
+   * - VREF
+     - input real
+     - reference (V); the trip scales with VREF / 0.30
+   * - EN
+     - input logic
+     - high runs the pump
+   * - TRIP
+     - output logic
+     - high while the detector reports the output above its trip
+   * - ILOAD
+     - input real
+     - load current drawn from VOUT (A)
+
+Every parameter is given at VIN = 0.65 V (suffix _LO) and 0.9 V (_HI) and is
+linear in VIN between, held outside. With f the ring frequency, the model
+runs these equations:
+
+- The ring runs while EN is high and DET is low, and a phase of length
+  1/(2f) once started always ends.
+- Each phase moves the charge I(VOUT)/(2f) into the output, with
+  I(V) = min(Isat, (Voc - V)/Rout), never negative, taken at the start of the
+  phase.
+- Cout dVOUT/dt = -(ILOAD + Iq) between charges, with Iq only while EN is
+  high. VOUT is floored at 0 V, where the substrate junctions would clamp it.
+- The comparator reports above once VOUT exceeds the upper trip and below
+  once VOUT falls under the upper trip less the hysteresis. DET follows it
+  after the rising delay (to stop) or the falling delay (to pump).
+- DET is low while EN is low, for the start time after EN rises, and while
+  VOUT is under the lockout release (0.65 V). TRIP equals DET.
+
+The model bench (``benches/model.py``, bench model) runs at each corner, with
+the cells that signoff gives it, the ring deck and the pump deck at both input
+ends, the detector and detector_start decks once (the detector runs from the
+output, so its figures serve both ends), a charging run of the output
+capacitor and the wakeup deck's circuit for 16 us. It then fits the parameters, runs the model
+with the controller in Icarus (``model/wakeup_tb.sv``) and measures both
+wake-ups with ``model/fit.py``'s ``wake_time``, the definition of the wakeup
+bench (1 us running mean within 3 % of its final value, and PGOOD high).
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - taken from
+   * - F_OSC
+     - ring bench, f_mhz
+   * - ISAT
+     - pump bench, mean of iout_050_ua and iout_080_ua
+   * - VOC
+     - pump bench, voc_v, the output left open without its capacitor
+   * - ROUT
+     - (Voc - 0.99 V) / iout_099_ua, so the knee passes through the hold at
+       0.99 V
+   * - IQ
+     - detector bench, iout_ua
+   * - V_TRIP, V_HYST
+     - detector bench, trip_up_v and hysteresis_mv
+   * - DELAY_RISE, DELAY_FALL
+     - detector bench, delay_ns and delay_down_ns
+   * - T_START
+     - detector_start bench, det_start_ns
+   * - C_OUT
+     - charging slope of outcap under 1 uA
+
+The pump is not flat. At tt the holds at 0.5, 0.8 and 0.99 V gave 34.6, 31.5
+and 22.7 uA with 0.65 V in (schematic). A knee from the slope measured near
+the open level (about 4 kOhm there, from a scratch copy of the pump deck with
+holds up to 1.6 V) overstated the current at 0.99 V, and a saturation current
+from the 0.5 V hold alone overstated it at 0.8 V by 9.8 %. With the mean of
+the two low holds and the knee through 0.99 V the model is within 5 % at
+0.8 V at tt.
+
+The parameters that the model bench fitted in the CI run that the README
+names (``build/signoff/hoswake/spec/model/*/command.log``), with the core
+extracted. The detector's figures serve both input ends.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - tt
+     - slow
+     - fast
+   * - F_OSC at 0.65 / 0.9 V (MHz)
+     - 41.3 / 78.6
+     - 29.9 / 69.2
+     - 51.5 / 81.5
+   * - ISAT at 0.65 / 0.9 V (uA)
+     - 33.2 / 125.2
+     - 18.4 / 102.2
+     - 52.5 / 144.3
+   * - VOC at 0.65 / 0.9 V (V)
+     - 1.124 / 1.545
+     - 1.129 / 1.560
+     - 1.110 / 1.521
+   * - ROUT at 0.65 / 0.9 V (kOhm)
+     - 5.81 / 4.80
+     - 10.54 / 6.02
+     - 4.17 / 4.11
+   * - IQ (uA)
+     - 1.23
+     - 0.84
+     - 2.12
+   * - V_TRIP (V)
+     - 1.0012
+     - 1.0018
+     - 1.0027
+   * - V_HYST (mV)
+     - 12.2
+     - 10.9
+     - 17.5
+   * - DELAY_RISE (ns)
+     - 44.3
+     - 51.4
+     - 36.7
+   * - DELAY_FALL (ns)
+     - 103.9
+     - 151.8
+     - 66.1
+   * - T_START (ns)
+     - 808
+     - 1054
+     - 562
+   * - C_OUT (pF)
+     - 100.0
+     - 110.0
+     - 90.1
+   * - pump at 0.8 V, circuit / model, 0.65 V in (uA)
+     - 31.8 / 33.2
+     - 17.6 / 18.4
+     - 48.6 / 52.5
+   * - pump at 0.8 V, circuit / model, 0.9 V in (uA)
+     - 122.9 / 125.2
+     - 100.6 / 102.2
+     - 139.4 / 144.3
+   * - wake-up, transistors / model (us)
+     - 6.19 / 6.19
+     - 10.94 / 11.44
+     - 4.44 / 4.44
+
+At tt and fast both wake-ups end on the same clock edge, the one that raises
+PGOOD, so they agree to within the record's step. At slow the running mean
+settles after PGOOD rises, and the model's constant current per phase
+arrives 0.5 us late. The model's start time is taken with the output held
+above the trip, where the tap settles slowly; with a rising output the
+circuit's burst after an enable on a charged output ends sooner, so the model
+overstates that overshoot.
+
 Planted faults
 --------------
 
@@ -752,11 +1124,25 @@ Each fault is a patch under ``tests/faults/`` that signoff applies to a copy.
    * - header_gate_polarity
      - the power-gate header's gate on EN in place of ENB
      - the pd_current row at fast: 528 uA against 250 nA
+   * - ring_stage_length
+     - the third ring inverter drawn with L = 9 um in place of 0.9 um
+     - the ring_frequency row at slow: 10.0 MHz against 25 MHz
+
+The ring slip also moves the model. One run of the model bench at tt on a
+patched copy of the tree, outside CI
+(``signoff sim signoff/hoswake.toml model --corner tt``), gave F_OSC_LO
+13.28 MHz in place of 41.34 MHz and ISAT_LO 15.1 uA in place of 33.2 uA,
+and a model wake-up of 14.19 us against 13.19 us on the transistors
+(7.6 %), where the design gives 6.19 us for both. Its first try ran the ring
+bench as it then was, which stopped the ring at 800 ns. At slow the patched
+ring ran at 10 MHz, the frequency measure found no tenth rise before the stop,
+and the row gave no value, which is no catch. The ring bench now stops at
+1.5 us.
 
 The first slip chosen for the header's gate drive, the enable inverter's
 PMOS sourced from VIN in place of VCTL, leaves ENB at VIN in power-down. The
 powerdown bench at fast gave 209.8 nA from VIN, under the 250 nA limit, so
-the row did not catch it and the slip was replaced. The design gives 127.1 nA
+the row did not catch it and the slip was replaced. The design gives 127.0 nA
 there in the CI run that the README names. Most of it charges the empty
 output through the charge switches and the start-up clamps: in
 ``signoff sim signoff/hoswake.toml powerdown --corner fast`` VOUT had
@@ -769,7 +1155,7 @@ The 40-seed run of the detector bench at tt on the schematic of the first
 cut (``signoff sim signoff/hoswake.toml detector --corner tt``) gave a sigma
 of 6.31 mV for the regulation level, against 8 mV. Only this total was
 measured, and the shares below are estimates. On the extracted core the row
-is judged by ``signoff run signoff/core.toml``, which gave 6.38 mV in the CI
+is judged by ``signoff run signoff/core.toml``, which gave 6.48 mV in the CI
 run that the README names.
 
 .. list-table::

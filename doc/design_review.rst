@@ -2,8 +2,9 @@ Hoswake design review
 =====================
 
 The plan was reviewed against the specification before design work began,
-a second reading of the plan found two more cases, and a review of the first
-transistor-level cut found five more. Each finding is listed with its failing
+a second reading of the plan found two more cases, a review of the first
+transistor-level cut found five more, and a review of the drawn core found
+three. Each finding is listed with its failing
 case, the fix in this design, the bench or run that shows it and the figure
 that run gives today. Figures come from the CI run named in the README, with
 the core extracted, unless the table says otherwise.
@@ -37,16 +38,16 @@ Findings
      - PMOS header on VSW whose gate ENB comes from a VCTL inverter, 0.42 V
        beyond cut-off at fast; NMOS on ENB hold PH1 and PH2 low.
      - powerdown bench at fast, row pd_current
-     - 127.1 nA from VIN, most of it charging the empty output through the
-       start-up clamps; 19.3 nA from VCTL; plates at 1.6 uV
+     - 127.0 nA from VIN, most of it charging the empty output through the
+       start-up clamps; 19.4 nA from VCTL; plates at 1.6 uV
    * - R3
      - A line through the open-circuit voltage and the short-circuit slope
        misses the pump current near 1 V.
      - serious
-     - The pump bench prints the current at 0.5, 0.8 and 0.99 V held, for a
-       line through the first and last.
-     - pump bench; the model bench is not built yet and is listed
-     - 64.5, 61.2 and 54.8 uA at tt
+     - The pump bench prints the current at 0.5, 0.8 and 0.99 V held and the
+       unloaded output, and the model's pump takes the form of F5.
+     - pump and model benches, rows pump_model and model_agreement
+     - see F5
    * - R4
      - Ripple at slow and 0.9 V, where the bias resistor is high and the
        divider lags.
@@ -54,14 +55,14 @@ Findings
      - Bias set at slow, a 7 x 7 um lead capacitor across the upper leg, and
        ripple judged at both input ends of every corner.
      - detector bench (delay_ns), row ripple
-     - delay 43.2 ns at tt; ripple 68.6 mV at slow and 72.6 mV at fast,
+     - delay 44.3 ns at tt; ripple 80.2 mV at slow and 74.5 mV at fast,
        both at 0.9 V and 5 uA
    * - R5
      - Comparator loads of 10 um2 bring the level sigma near 7.4 mV.
      - serious
      - NMOS loads of 6.3 x 6.3 um (40 um2), pair of 10 x 2 um.
      - row vout_sigma, 40 seeds of the detector bench at tt
-     - 6.38 mV, extracted core, from ``signoff run signoff/core.toml``
+     - 6.48 mV, extracted core, from ``signoff run signoff/core.toml``
    * - R6
      - PMOS wells on VOUT are forward-biased while VOUT starts from 0 V.
      - serious
@@ -100,9 +101,8 @@ Cases of the second reading
        period apart. A run at slow with the catch flop taken out also gave
        no drop, because the overshoot above the upper trip keeps each TRIP
        high longer than a clock period in this design.
-     - no drop at tt or fast; one drop at slow at every phase, after EN
-       rises on the bench's charged output, from the detector's bias start;
-       listed
+     - no drop at any corner or phase, since the detector calls for pumping
+       while it starts (G1)
    * - 2
      - With RUN in both NAND gates, a stop request in the CK-low half ends P2
        at once, and a restart with CK low starts a runt P2.
@@ -146,8 +146,8 @@ Review of the first cut
      - serious
      - No circuit change was needed. The modes bench runs both cases.
      - modes bench, rows modes_plates, modes_rewake and modes_ramp
-     - plates at most 0.54 mV while EN is low; re-wake 1.92 to 4.35 us;
-       0.996 to 0.998 V after the ramp
+     - plates at most 20.5 mV while EN is low (slow, 100 ns after EN
+       fell); re-wake 1.27 to 2.70 us; 0.995 to 0.998 V after the ramp
    * - F3
      - The ring and nonoverlap benches drove EN from 1.2 V at every corner.
      - minor
@@ -167,10 +167,42 @@ Review of the first cut
      - The pump is a saturated-switch current source, so Voc and Rout from
        two held points are not physical.
      - serious
-     - Rule: the model's pump is a saturation current from the held points
-       and, below the open-circuit voltage measured unloaded, a resistive
-       knee; the pump bench measures the unloaded output and the current near
-       it.
-     - not built yet; listed in signoff/pending as pump_model_form
-     - none
+     - The model's pump is a saturation current, the mean of the holds at
+       0.5 and 0.8 V, and a resistive knee from the unloaded output (a pass
+       of the pump bench without the output capacitor) through the hold at
+       0.99 V.
+     - model bench, rows pump_model and model_agreement
+     - pump at 0.8 V within 4.5 to 8.2 %; model wake-up within 0.05 to
+       4.5 % of the transistors'
+   * - G1
+     - After EN rises on a charged output, the detector reports a regulated
+       output until its bias settles: 754 to 1763 ns with the output held at
+       0.90 V, and one PGOOD drop at slow in pgood_hold.
+     - serious
+     - Divider switch at the top and lead split, so the tap lands under its
+       ratio; comparator rail switched by a PMOS on ENB, so the bias starts
+       from 0 V; a start hold on OUT3 while the stages come up. Redrawn in
+       the core.
+     - detector bench, row det_false_high; row pgood_hold
+     - det_false_high 0 ns at every corner; pgood_hold 0 drops at all
+       twelve points
+   * - G2
+     - `.ci/run` installed pytest with pip into the first python3 on PATH,
+       which a distribution's Python refuses.
+     - minor
+     - pytest and numpy come from the distribution's packages, and the unit
+       tests run on /usr/bin/python3.
+     - `.ci/run` on a clean clone with an empty HOME and PATH reduced to the
+       system directories
+     - the CI run that the README names, with HOME empty and PATH
+       /usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin: 75
+       unit tests passed
+   * - G3
+     - Power-down input current at fast rose from 14.4 to 127 nA with the
+       start-up clamps.
+     - minor
+     - Deferred: the row is met with 49 % margin, and the fix waits until
+       every part of the specification stands.
+     - powerdown bench at fast, row pd_current
+     - 127.0 nA at fast, met
 

@@ -32,7 +32,21 @@ watches the detector.
 
 The blocks are hand-written SPICE subcircuits in `ip/`, one a file, and the
 power-good controller is `rtl/pgood_ctrl.sv`. The core (doubler and detector)
-is drawn; the other blocks are not.
+is drawn; the other blocks are not. `model/hoswake.sv` is a timed
+real-number model of the macro for chip simulation.
+
+## Model
+
+`model/hoswake.sv` (module `hoswake`) has the pins VIN, VOUT and VREF as
+reals, EN and TRIP as logic, and a real load current ILOAD. Its parameters
+are given at 0.65 V and 0.9 V in (suffixes `_LO` and `_HI`) and are linear in
+VIN between. The defaults are the typical corner, and `model/hoswake_params.svh`
+holds the same set as a macro for an instance's parameter list. PGOOD comes
+from `rtl/pgood_ctrl.sv` on the 4 MHz control clock, as in
+`model/wakeup_tb.sv`. The bench `model` of `signoff/hoswake.toml` fits the
+parameters at each corner from the block benches and compares the model's
+wake-up with the transistors'; its equations and parameter tables are in
+`doc/design_notes.rst`.
 
 ## Layout
 
@@ -53,7 +67,13 @@ kit's PCells with hand-placed metal: `layout/doubler.py` on the left,
   ABBA row with a dummy at each end.
 - The ten divider units sit in one interdigitated row with a dummy at each
   end, beside the six bias units.
+- The detector's start devices (the divider switch at the top, the split lead
+  capacitor, the switch of the comparator rail and the start hold) sit inside
+  the detector's outline.
 - Every port is labelled on Metal2 in the top cell.
+
+Both blocks draw through `layout/pen.py`, and `layout/xor.py` compares two
+GDS files layer by layer.
 
 DRC and LVS are signoff's, in `signoff run signoff/core.toml`. Its drc runs
 the kit's main deck and its maximal deck, whose rules include LU.b and the
@@ -64,66 +84,69 @@ those rules.
 
 ## Results
 
-The figures were made by `.ci/run` on a clean clone of commit ff8093c (the
-`signoff run` of each configuration inside it, read from its
-`spec/values.csv`). Corners are tt (0.75 V, 27 C), slow (ss, 0.65 V, 0 C,
-wcs passives) and fast (ff, 0.9 V, 85 C, bcs passives). Where a row runs at
-several input and load points, the worst figure of each corner is given, or
-the range for a row with two limits. The source column says whether the row's
-bench holds the core: "extracted" rows ran on the core extracted by signoff
-with capacitance only, and the other blocks on their schematics; "schematic"
-rows hold no drawn block.
+The figures were made by `.ci/run` on a clean clone of commit cf4a105, with
+HOME empty and PATH reduced to the system directories (the `signoff run` of
+each configuration inside it, read from its `spec/values.csv`). Corners are
+tt (0.75 V, 27 C), slow (ss, 0.65 V, 0 C, wcs passives) and fast (ff, 0.9 V,
+85 C, bcs passives). Where a row runs at several input and load points, the
+worst figure of each corner is given, or the range for a row with two
+limits. The source column says whether the row's bench holds the core:
+"extracted" rows ran on the core extracted by signoff with capacitance only,
+and the other blocks on their schematics; "schematic" rows hold no drawn
+block; "model" rows compare the real-number model with such a run.
 
 | row | limit | tt | slow | fast | source | status |
 |---|---|---|---|---|---|---|
-| vout_mean (V) | 0.95 to 1.05 | 0.996 to 1.02 | 0.997 to 1.02 | 0.993 to 1.01 | extracted | met |
-| ripple (mV) | at most 100 | 77.9 | 68.6 | 72.6 | extracted | met |
+| vout_mean (V) | 0.95 to 1.05 | 0.996 to 1.02 | 0.995 to 1.02 | 0.993 to 1.02 | extracted | met |
+| ripple (mV) | at most 100 | 77.8 | 80.2 | 74.5 | extracted | met |
 | wakeup (us) | at most 20 | 6.19 | 10.9 | 4.44 | extracted | met |
 | pd_current (nA) | at most 250 |  |  | 127 | extracted | met |
-| iq (uA) | at most 12 | 3.48 |  |  | extracted | met |
-| efficiency (%), stretch | at least 25 | 34.0 |  |  | extracted | met |
-| droop (mV), stretch | at most 50 | 20.1 | 15.4 | 30.8 | extracted | met |
+| iq (uA) | at most 12 | 4.33 |  |  | extracted | met |
+| efficiency (%), stretch | at least 25 | 34.1 |  |  | extracted | met |
+| droop (mV), stretch | at most 50 | 19.3 | 16.6 | 35.1 | extracted | met |
 | function_tt (V) | 0.95 to 1.05 | 0.998 |  |  | extracted | met |
-| function (V) | 0.95 to 1.05 | 0.998 | 0.997 | 0.996 | extracted | met |
+| function (V) | 0.95 to 1.05 | 0.998 | 0.996 | 0.996 | extracted | met |
 | startup (V) | at least 0.95 | 1.00 | 1.00 | 1.00 | extracted | met |
-| model_agreement (%) | at most 10 |  |  |  |  | pending, not built |
+| model_agreement (%) | at most 10 | 0.05 | 4.54 | 0.07 | model, extracted | met |
 | logic_bench | at most 0 |  |  |  |  | pending, not built |
 | logic_reset | at most 0 |  |  |  |  | pending, not built |
 | flow_setup_slack (ns) | at least 0 |  |  |  |  | pending, not built |
 | flow_hold_slack (ns) | at least 0 |  |  |  |  | pending, not built |
 | flow_violations | at most 0 |  |  |  |  | pending, not built |
 
-The project adds rows of its own for the block budgets of the architecture
-and the mode changes.
+The project adds rows of its own for the block budgets of the architecture,
+the mode changes, the detector's start and the model's pump.
 
 | row | limit | tt | slow | fast | source | status |
 |---|---|---|---|---|---|---|
 | pump_iout (uA) | at least 12 |  | 13.2 |  | extracted | met |
-| fwd_bias (V) | at most 0.3 | 0.228 | 0.211 | 0.270 | extracted | met |
+| det_false_high (ns) | at most 0 | 0 | 0 | 0 | extracted | met |
+| pump_model (%) | at most 10 | 4.51 | 4.60 | 8.23 | model, extracted | met |
+| fwd_bias (V) | at most 0.3 | 0.228 | 0.212 | 0.270 | extracted | met |
 | vox (V) | at most 1.32 | 1.40 | 1.29 | 1.50 | extracted | missed, pending |
 | ring_frequency (MHz) | at least 25 |  | 29.9 |  | schematic | met |
 | dead_time (%) | at most 5 | 1.44 | 3.25 | 0.753 | schematic | met |
 | vsw_droop (mV) | at most 30 | 12.6 | 2.76 | 24.8 | extracted | met |
 | stop_phase (%) | at least 90 | 95.5 | 90.4 | 98.2 | schematic | met |
-| dead_positive (ns) | at least 0 | 0.255 | 1.09 | 0.092 | schematic | met |
-| pgood_hold (drops) | at most 0 | 0 | 1 | 0 | extracted | missed, pending |
-| ring_rest (V) | at most 0.05 | 1.1e-06 | 1.6e-06 | 9.2e-06 | schematic | met |
+| dead_positive (ns) | at least 0 | 0.256 | 1.09 | 0.092 | schematic | met |
+| pgood_hold (drops) | at most 0 | 0 | 0 | 0 | extracted | met |
+| ring_rest (V) | at most 0.05 | 1.2e-06 | 1.7e-06 | 9.2e-06 | schematic | met |
 | plates_off (V) | at most 0.05 | 3.0e-08 | 3.1e-09 | 1.6e-06 | extracted | met |
-| modes_plates (V) | at most 0.05 | 9.3e-05 | 5.4e-04 | 1.6e-05 | extracted | met |
-| modes_rewake (us) | at most 20 | 2.64 | 4.35 | 1.92 | extracted | met |
-| modes_ramp (V) | 0.95 to 1.05 | 0.998 | 0.997 | 0.996 | extracted | met |
+| modes_plates (V) | at most 0.05 | 7.6e-05 | 2.0e-02 | 1.7e-05 | extracted | met |
+| modes_rewake (us) | at most 20 | 1.56 | 2.70 | 1.27 | extracted | met |
+| modes_ramp (V) | 0.95 to 1.05 | 0.998 | 0.996 | 0.995 | extracted | met |
 
 The rows of the drawn core, from `signoff run signoff/core.toml`:
 
 | row | limit | tt | slow | fast | source | status |
 |---|---|---|---|---|---|---|
-| vout_sigma (mV), 40 seeds | at most 8 | 6.38 |  |  | extracted | met |
+| vout_sigma (mV), 40 seeds | at most 8 | 6.48 |  |  | extracted | met |
 
-In that run the pump bench's operating point converged only through
-ngspice's transient fallback, which the sign-off run notes. vox misses at tt
-and fast on the first plate edge after rest, and pgood_hold at slow at all
-four clock phases, from the detector's bias start after enable on a charged
-output; the design notes give both.
+vox misses at tt and fast on the first plate edge after rest; the design
+notes give the attempts. When EN rises on an output already at its trip, the
+detector now calls for pumping while it starts, so the pump runs on for
+about 0.25 us: a copy of the pgood_hold deck at fast, 0.9 V and no load
+peaked at 1.285 V (schematic, outside CI), which no row holds.
 
 Outside CI, `make crossings` runs the ring, nonoverlap, taper, pump and
 detector benches at three crossings of the ranges; its figures are in the
@@ -138,16 +161,17 @@ and prints its figures:
 
     make sim
 
-The tests (the unit tests of the efficiency script, then `signoff run` on each
-configuration in `signoff/`) are run by:
+The tests (the unit tests of the efficiency script and of the model's fit
+and wake-up measurement, then `signoff run` on each configuration in
+`signoff/`) are run by:
 
     make test
 
-`.ci/run` installs what the tests need and calls `make test` after a clean
-build, which draws the core. It passes with an empty HOME. The CI run named
-above took 31 minutes on 8 cores; a second clean-clone run on e77e524, whose
-only change to the product is a comment, took 29 minutes and printed the
-same figures.
+`.ci/run` installs what the tests need (make, and pytest and numpy from the
+distribution's packages for `/usr/bin/python3`) and calls `make test` after a
+clean build, which draws the core. It passes with an empty HOME and PATH
+reduced to the system directories. The CI run named above took 28 minutes on
+8 cores (200 CPU-minutes).
 
 | target | does |
 |---|---|
@@ -165,17 +189,18 @@ tests. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 In the CI run named above, `signoff/core.toml` gave SIGNOFF PASS and
 `signoff/hoswake.toml` SIGNOFF OPEN: every item that fails is listed in
 `signoff/pending`, which CI prints after the verdicts, together with the
-parts of the specification that are not built yet (the real-number model,
-the controller's bench, reset test and flow, the model's and the logic's
-planted faults, the datasheet with its input capacitor, and the pump model's
-form), and three figures that miss and stay listed with their values: vox
-at tt and fast, pgood_hold at slow, and the pump's current at one crossing.
+parts of the specification that are not built yet (the controller's bench,
+reset test and flow, the logic's planted fault, and the datasheet with its
+input capacitor), and two figures that miss and stay listed with their
+values: vox at tt and fast, and the pump's current at one crossing.
 
 ## Documents
 
 - `doc/design_review.rst` holds the review table of the plan, the cases of
-  its second reading and the findings of the review of the first cut.
+  its second reading and the findings of the reviews of the first cut and of
+  the drawn core.
 - `doc/design_notes.rst` holds the departures from the architecture, each
   design failure with its cause and fix, the attempts on forward bias and
-  oxide stress, the mode changes, the layout, what extraction moved, the
-  crossings, the planted faults and the mismatch budget.
+  oxide stress, the mode changes, the detector's start, the layout, what
+  extraction moved, the crossings, the real-number model with its equations
+  and parameters, the planted faults and the mismatch budget.

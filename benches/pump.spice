@@ -26,7 +26,7 @@ rdeton vctl deton 1k
 xcore vin vout 0 ph1 ph2 vref detoff deton det core
 
 * output: free on the output capacitor first, then held, then open without
-* the capacitor for the unloaded level and held just below it
+* the capacitor for the unloaded level
 .param holding=0 vheld=0 unloaded=0
 xcap vcap 0 outcap
 rcap vout vcap {1m + unloaded * 1e12}
@@ -88,67 +88,67 @@ while pass lt 5
   * the open pass is a model point, never an operating state, so it stays
   * out of the stress figures
   if pass lt 4
-  * the start counts while the output is below its regulated level, a hold
-  * from its enable, since re-enabling a charged output is a start too
-  if pass eq 0
-    let window = v(vout) le 1.0
-  else
-    let window = time ge 0
-  end
-  let outside = 10 * (1 - window)
+    * the start counts while the output is below its regulated level, a hold
+    * from its enable, since re-enabling a charged output is a start too
+    if pass eq 0
+      let window = v(vout) le 1.0
+    else
+      let window = time ge 0
+    end
+    let outside = 10 * (1 - window)
 
-  let top1 = v(xcore.xpump.top1)
-  let top2 = v(xcore.xpump.top2)
-  let well1 = v(xcore.xpump.well1)
-  let well2 = v(xcore.xpump.well2)
-  let out = v(vout)
-  let supply = v(vin)
-  let bias = max(vecmax(top1 - well1 - outside), vecmax(top2 - well2 - outside))
-  let bias = max(bias, max(vecmax(out - well1 - outside), vecmax(out - well2 - outside)))
-  let bias = max(bias, max(vecmax(-top1 - outside), vecmax(-top2 - outside)))
-  let const.forward = max(const.forward, bias)
+    let top1 = v(xcore.xpump.top1)
+    let top2 = v(xcore.xpump.top2)
+    let well1 = v(xcore.xpump.well1)
+    let well2 = v(xcore.xpump.well2)
+    let out = v(vout)
+    let supply = v(vin)
+    let bias = max(vecmax(top1 - well1 - outside), vecmax(top2 - well2 - outside))
+    let bias = max(bias, max(vecmax(out - well1 - outside), vecmax(out - well2 - outside)))
+    let bias = max(bias, max(vecmax(-top1 - outside), vecmax(-top2 - outside)))
+    let const.forward = max(const.forward, bias)
 
-  * peak of each node pair over the window
-  let peak_plates = vecmax(abs(top1 - top2) - outside)
-  let peak_top_out = max(vecmax(abs(top1 - out) - outside), vecmax(abs(top2 - out) - outside))
-  let peak_top_vin = max(vecmax(abs(top1 - supply) - outside), vecmax(abs(top2 - supply) - outside))
-  let peak_top_sub = max(vecmax(abs(top1) - outside), vecmax(abs(top2) - outside))
-  let peak_out_well = max(vecmax(abs(out - well1) - outside), vecmax(abs(out - well2) - outside))
-  let peak_own_well = max(vecmax(abs(top1 - well1) - outside), vecmax(abs(top2 - well2) - outside))
-  let peak_cross_well = max(vecmax(abs(top2 - well1) - outside), vecmax(abs(top1 - well2) - outside))
+    * peak of each node pair over the window
+    let peak_plates = vecmax(abs(top1 - top2) - outside)
+    let peak_top_out = max(vecmax(abs(top1 - out) - outside), vecmax(abs(top2 - out) - outside))
+    let peak_top_vin = max(vecmax(abs(top1 - supply) - outside), vecmax(abs(top2 - supply) - outside))
+    let peak_top_sub = max(vecmax(abs(top1) - outside), vecmax(abs(top2) - outside))
+    let peak_out_well = max(vecmax(abs(out - well1) - outside), vecmax(abs(out - well2) - outside))
+    let peak_own_well = max(vecmax(abs(top1 - well1) - outside), vecmax(abs(top2 - well2) - outside))
+    let peak_cross_well = max(vecmax(abs(top2 - well1) - outside), vecmax(abs(top1 - well2) - outside))
 
-  let across = max(peak_plates, max(vecmax(top1 - outside), vecmax(top2 - outside)))
-  let across = max(across, peak_top_out)
-  let const.stress = max(const.stress, across)
+    let across = max(peak_plates, max(vecmax(top1 - outside), vecmax(top2 - outside)))
+    let across = max(across, peak_top_out)
+    let const.stress = max(const.stress, across)
 
-  * gate oxide: each gate against its source, drain and bulk
-  * charge switches: plate gates against the other plate, vin and the substrate
-  let charge = max(max(peak_plates, peak_top_vin), peak_top_sub)
-  * transfer switches and clamps: plate or vout gates against plates, vout and wells
-  let transfer = max(max(peak_plates, peak_top_out), max(peak_cross_well, peak_out_well))
-  * well selection: vout and plate gates against plates, vout and wells
-  let select = max(max(peak_out_well, peak_own_well), max(peak_top_out, peak_cross_well))
-  let const.oxide[0] = max(const.oxide[0], charge)
-  let const.oxide[1] = max(const.oxide[1], transfer)
-  let const.oxide[2] = max(const.oxide[2], select)
+    * gate oxide: each gate against its source, drain and bulk
+    * charge switches: plate gates against the other plate, vin and the substrate
+    let charge = max(max(peak_plates, peak_top_vin), peak_top_sub)
+    * transfer switches and clamps: plate or vout gates against plates, vout and wells
+    let transfer = max(max(peak_plates, peak_top_out), max(peak_cross_well, peak_out_well))
+    * well selection: vout and plate gates against plates, vout and wells
+    let select = max(max(peak_out_well, peak_own_well), max(peak_top_out, peak_cross_well))
+    let const.oxide[0] = max(const.oxide[0], charge)
+    let const.oxide[1] = max(const.oxide[1], transfer)
+    let const.oxide[2] = max(const.oxide[2], select)
 
-  if pass gt 0
-    meas tran held avg vhold#branch from=0.5u to=1u
-    let const.currents[pass] = 1e6 * held
-  end
+    if pass gt 0
+      meas tran held avg vhold#branch from=0.5u to=1u
+      let const.currents[pass] = 1e6 * held
+    end
 
-  if pass eq 3
-    let last = length(time) - 1
-    let vtn = v(nrep)[last] - v(vin)[last]
-    let vtp = 1.5 - v(prep)[last]
-    let window = time ge 0.5u
-    let gate_n1 = vecmax((top2 - v(vin)) * window) - vtn
-    let gate_n2 = vecmax((top1 - v(vin)) * window) - vtn
-    let gate_p1 = vecmax((top1 - top2) * window) - vtp
-    let gate_p2 = vecmax((top2 - top1) * window) - vtp
-    let least = min(min(gate_n1, gate_n2), min(gate_p1, gate_p2))
-    let const.drive = least
-  end
+    if pass eq 3
+      let last = length(time) - 1
+      let vtn = v(nrep)[last] - v(vin)[last]
+      let vtp = 1.5 - v(prep)[last]
+      let window = time ge 0.5u
+      let gate_n1 = vecmax((top2 - v(vin)) * window) - vtn
+      let gate_n2 = vecmax((top1 - v(vin)) * window) - vtn
+      let gate_p1 = vecmax((top1 - top2) * window) - vtp
+      let gate_p2 = vecmax((top2 - top1) * window) - vtp
+      let least = min(min(gate_n1, gate_n2), min(gate_p1, gate_p2))
+      let const.drive = least
+    end
   end
   let pass = pass + 1
 end

@@ -1,3 +1,4 @@
+import functools
 import os
 import re
 import shutil
@@ -60,6 +61,7 @@ def header(vdd):
     return text
 
 
+@functools.cache
 def extracted():
     return "extracted" in Path(os.environ["SIGNOFF_NETLIST"]).read_text().split(".subckt core", 1)[0]
 
@@ -137,7 +139,16 @@ def wake_run(vdd):
 def parameters(results):
     values = {}
     fits = {}
+
+    # the detector runs from the output, so one run serves both input ends
     detector = results["detector"]
+    shared = {"IQ": need(detector, "iout_ua", "detector") * 1e-6,
+              "V_TRIP": need(detector, "trip_up_v", "detector"),
+              "V_HYST": need(detector, "hysteresis_mv", "detector") * 1e-3,
+              "DELAY_RISE": need(detector, "delay_ns", "detector") * 1e-9,
+              "DELAY_FALL": need(detector, "delay_down_ns", "detector") * 1e-9,
+              "T_START": need(results["detector_start"], "det_start_ns", "detector start") * 1e-9}
+
     for end in VIN_ENDS:
         ring = results[f"ring_{end}"]
         pump = results[f"pump_{end}"]
@@ -150,14 +161,7 @@ def parameters(results):
         values[f"ISAT_{end}"] = knee.isat
         values[f"VOC_{end}"] = knee.voc
         values[f"ROUT_{end}"] = knee.rout
-
-        # the detector runs from the output, so one run serves both input ends
-        values[f"IQ_{end}"] = need(detector, "iout_ua", "detector") * 1e-6
-        values[f"V_TRIP_{end}"] = need(detector, "trip_up_v", "detector")
-        values[f"V_HYST_{end}"] = need(detector, "hysteresis_mv", "detector") * 1e-3
-        values[f"DELAY_RISE_{end}"] = need(detector, "delay_ns", "detector") * 1e-9
-        values[f"DELAY_FALL_{end}"] = need(detector, "delay_down_ns", "detector") * 1e-9
-        values[f"T_START_{end}"] = need(results["detector_start"], "det_start_ns", "detector start") * 1e-9
+        values.update({f"{name}_{end}": value for name, value in shared.items()})
     values["V_LOCKOUT"] = 0.65
     values["C_OUT"] = need(results["capacitor"], "cout_pf", "capacitor") * 1e-12
     return values, fits

@@ -11,19 +11,16 @@ XR8 D7 D8 VSS rhigh w=0.5u l=200u
 XR9 D8 D9 VSS rhigh w=0.5u l=200u
 XR10 D9 DTOP VSS rhigh w=0.5u l=200u
 * switch at the top, so the divider rests at 0 V in power-down and the tap
-* starts below the reference when EN rises. wide so its on-resistance moves
-* the level by under 1 mV
+* starts under the reference. wide, its on-resistance moves the level by under 1 mV
 XPDIV DTOP ENB VOUT VOUT sg13_lv_pmos w=4u l=0.13u
 
 * lead across the upper leg, about balanced against the tap load at tt.
-* split between the switched top and vout, so that the step of DTOP lands the
-* tap under its ratio when EN rises. bottom plates off the tap
+* split so that the step of DTOP lands the tap under its ratio when EN rises
 XCLEAD TAP DTOP cap_cmim w=4u l=4u
 XCLEADV TAP VOUT cap_cmim w=5.6u l=5.6u
 
-* comparator rail, switched so that PBIAS rests at 0 V in power-down and the
-* bias starts strong when EN rises, where a switch at the foot of the chain
-* left PBIAS at VOUT and took 0.4 to 0.8 us to settle through it
+* comparator rail, switched so that PBIAS rests at 0 V and the bias starts
+* strong when EN rises. from VOUT it took 0.4 to 0.8 us through the chain
 XPV VDET ENB VOUT VOUT sg13_lv_pmos w=2u l=0.13u
 
 * bias from VDET, about 90 nA at slow
@@ -70,19 +67,18 @@ XNU LOW VOUT LOWS VSS sg13_lv_nmos w=0.15u l=2u
 * diode raises the release at ss, where the comparator needs more supply
 XND LOWS LOWS VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 
-* start hold. T rests at 0 V in power-down and ramps on a weak fixed current
-* after EN, so XPO holds OUT3 high, calling for pumping, while the stages come
-* up from 0 V; on the way they can report a regulated output for about 0.1 us.
-* the ramp must not follow PBIAS, which starts at 0 V. 5 um is 1.5 times the
-* least that holds at slow
+* start hold. T ramps from 0 V on a weak fixed current, and XPO holds OUT3
+* high while the stages come up, which can report a regulated output for
+* about 0.1 us on the way. a PBIAS mirror would end the ramp at once.
+* 5 um is 1.5 times the least that holds at slow
 XPS T VSS VDET VOUT sg13_lv_pmos w=0.15u l=20u
 XNS T ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XCT T VSS cap_cmim w=5u l=5u
 * wide, it must hold OUT3 against XN5 driven from a full OUT2
 XPO OUT3 T VDET VOUT sg13_lv_pmos w=4u l=0.13u
 
-* output NOR, ENB and LOW hold DET low. its pull-up is on VDET, so DET
-* cannot rise before OUT3 when EN rises
+* output NOR, ENB and LOW hold DET low
+* pull-up on VDET, so DET cannot rise before OUT3 when EN rises
 XPN1 NOR1 ENB VDET VOUT sg13_lv_pmos w=1u l=0.13u
 XPN2 NOR2 LOW NOR1 VOUT sg13_lv_pmos w=1u l=0.13u
 XPN3 DET OUT3 NOR2 VOUT sg13_lv_pmos w=1u l=0.13u

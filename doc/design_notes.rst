@@ -499,18 +499,18 @@ with the output held at 0.90 V.
      - 1352 ns
      - not run
      - 640 ns
-   * - divider switch at the top, so the divider rests at 0 V, with the whole
-       lead on the switched top; the tap landed at 0.55 V
+   * - plus the divider switch at the top, so the divider rests at 0 V, with
+       the whole lead on the switched top; the tap landed at 0.55 V
      - 585 ns
      - 343 ns
      - 162 ns
-   * - lead split, 4 x 4 um on the switched top and 5.6 x 5.6 um on VOUT,
-       so the tap lands under its ratio
+   * - plus the lead split, 4 x 4 um on the switched top and 5.6 x 5.6 um
+       on VOUT, so the tap lands under its ratio
      - 133 ns
      - 92 ns
      - 60 ns
-   * - plus a start hold, a PBIAS mirror charging 3.5 x 3.5 um, with a
-       10 x 10 um kick capacitor
+   * - plus a start hold, a PBIAS mirror charging 3.5 x 3.5 um, with the
+       kick capacitor at 10 x 10 um
      - 0
      - 0
      - 0
@@ -518,8 +518,9 @@ with the output held at 0.90 V.
      - 0
      - 0
      - 0
-   * - comparator rail switched (VDET), so PBIAS starts from 0 V; hold as
-       before with a 1 x 0.13 um hold PMOS
+   * - comparator rail switched (VDET), so PBIAS starts from 0 V, no kick
+       capacitor; hold from a PBIAS mirror into 2.5 x 2.5 um, with a
+       1 x 0.13 um hold PMOS
      - 115 ns
      - 81 ns
      - 53 ns

@@ -43,10 +43,13 @@ are given at 0.65 V and 0.9 V in (suffixes `_LO` and `_HI`) and are linear in
 VIN between. The defaults are the typical corner, and `model/hoswake_params.svh`
 holds the same set as a macro for an instance's parameter list. PGOOD comes
 from `rtl/pgood_ctrl.sv` on the 4 MHz control clock, as in
-`model/wakeup_tb.sv`. The bench `model` of `signoff/hoswake.toml` fits the
-parameters at each corner from the block benches and compares the model's
-wake-up with the transistors'; its equations and parameter tables are in
-`doc/design_notes.rst`.
+`model/wakeup_tb.sv`, which includes `hoswake_params.svh` by name. Icarus
+takes the first such file on its `-I` path, so the model bench's generated
+file wins there; a simulator that searches the including file's folder first
+would take the typical file in `model/` instead. The bench `model` of
+`signoff/hoswake.toml` fits the parameters at each corner from the block
+benches and compares the model's wake-up with the transistors'. Its
+equations and parameter tables are in `doc/design_notes.rst`.
 
 ## Layout
 
@@ -84,7 +87,7 @@ those rules.
 
 ## Results
 
-The figures were made by `.ci/run` on a clean clone of commit cf4a105, with
+The figures were made by `.ci/run` on a clean clone of commit 69aa5e9, with
 HOME empty and PATH reduced to the system directories (the `signoff run` of
 each configuration inside it, read from its `spec/values.csv`). Corners are
 tt (0.75 V, 27 C), slow (ss, 0.65 V, 0 C, wcs passives) and fast (ff, 0.9 V,
@@ -170,8 +173,10 @@ and wake-up measurement, then `signoff run` on each configuration in
 `.ci/run` installs what the tests need (make, and pytest and numpy from the
 distribution's packages for `/usr/bin/python3`) and calls `make test` after a
 clean build, which draws the core. It passes with an empty HOME and PATH
-reduced to the system directories. The CI run named above took 28 minutes on
-8 cores (200 CPU-minutes).
+reduced to the system directories. The CI run named above took 32 minutes on
+8 cores (217 CPU-minutes); an earlier clean-clone run of cf4a105, whose later
+changes touch comments, the layout of control code and the model bench's
+reading of its figures, took 28 minutes and printed the same figures.
 
 | target | does |
 |---|---|

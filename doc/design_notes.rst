@@ -195,6 +195,13 @@ Design failures
        the CI run gave one drop at each of the four clock phases at slow.
      - Mended by the start changes of the detector, which the section on the
        detector start gives.
+   * - model bench
+     - With the core extracted, the pump deck run by the model bench stopped
+       on its probes of the doubler's plates and wells, because the flat
+       extracted core names x1.n as x1_n.
+     - The model bench renames such probes below a core instance when the
+       netlist holds the extracted core, as signoff does for the decks it
+       runs itself.
    * - core layout
      - The first VSS strap between doubler and detector ran along the
        detector's left edge on Metal2 and touched its VOUT line: LVS showed

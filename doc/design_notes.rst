@@ -207,6 +207,15 @@ Design failures
        detector's left edge on Metal2 and touched its VOUT line: LVS showed
        VOUT shorted to VSS.
      - Each strap is three boxes that touch only the two port boxes.
+   * - pgood_ctrl
+     - The logic bench found PGOOD held through a TRIP low of four whole
+       cycles and dropped one edge late under an overload. The catch flop
+       that lets a short TRIP high count stays set until the first edge
+       after TRIP falls, so the synchroniser saw every run of lows one
+       sample short.
+     - TRIP is also sampled plainly, and a sample counts as high when TRIP
+       is high at the edge or the catch flop shows a rise since the edge
+       before. ``sh benches/logic.sh`` then gave 0 failures in 464 edges.
 
 Forward bias of the doubler wells
 ---------------------------------
@@ -1135,6 +1144,10 @@ Each fault is a patch under ``tests/faults/`` that signoff applies to a copy.
    * - ring_stage_length
      - the third ring inverter drawn with L = 9 um in place of 0.9 um
      - the ring_frequency row at slow: 10.0 MHz against 25 MHz
+   * - pgood_low_count
+     - the controller's low count taken as three in place of four
+     - the logic_bench row: 27 failures against 0, the first at a TRIP low
+       of three cycles
 
 The ring slip also moves the model. One run of the model bench at tt on a
 patched copy of the tree, outside CI

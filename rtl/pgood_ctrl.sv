@@ -13,7 +13,8 @@ module pgood_ctrl (
   logic [1:0] reset_sync;
   logic       rst_n;
   logic       trip_caught;
-  logic [1:0] trip_sync;
+  logic [2:0] trip_sync;
+  logic [1:0] caught_sync;
   logic       trip_seen;
   logic       armed;
   logic [3:0] rise_count;
@@ -33,10 +34,18 @@ module pgood_ctrl (
     else trip_caught <= 1'b0;
 
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) trip_sync <= '0;
-    else trip_sync <= {trip_sync[0], trip_caught};
+    if (!rst_n) begin
+      trip_sync   <= '0;
+      caught_sync <= '0;
+    end else begin
+      trip_sync   <= {trip_sync[1:0], trip};
+      caught_sync <= {caught_sync[0], trip_caught};
+    end
 
-  assign trip_seen = trip_sync[1];
+  // a sample is high when trip was high at the edge or rose since the edge
+  // before; the catch flop alone also counts a high that ended after the edge
+  // before, which cut every run of lows short by one cycle
+  assign trip_seen = trip_sync[1] | (caught_sync[1] & ~trip_sync[2]);
 
   // power-good counters
   always_ff @(posedge clk or negedge rst_n)

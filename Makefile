@@ -6,7 +6,7 @@ CORE_GDS := build/layout/core.gds
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CROSSINGS := ff_hot_low,ss_cold_bcs,ff_hot_wcs
 
-.PHONY: all build layout picture sim test unit signoff crossings clean
+.PHONY: all build layout picture sim logic test unit signoff crossings input-capacitor plots clean
 
 all: build
 
@@ -30,6 +30,10 @@ picture: $(CORE_GDS)
 sim: build
 	signoff sim signoff/hoswake.toml wakeup --corner tt
 
+# controller bench around the model and reset test
+logic:
+	sh benches/logic.sh
+
 test: unit signoff
 
 unit:
@@ -46,6 +50,14 @@ signoff: build
 crossings: build
 	signoff sim crossings/hoswake.toml ring nonoverlap taper pump detector \
 	  --corner $(CROSSINGS) -j 8 --out build/crossings
+
+# input droop with 1 nF at VIN behind 1 and 10 kOhm, outside CI
+# imean is each corner's mean input current from a run behind 10 Ohm
+input-capacitor: build
+	signoff sim datasheet/hoswake.toml input_capacitor --corner fast --at vdd=0.9 --at iload=5u \
+	  --at rsource=1k,10k --at cinput=1n --at imean=19.8u -j 2 --out build/input_capacitor/fast
+	signoff sim datasheet/hoswake.toml input_capacitor --corner slow --at vdd=0.9 --at iload=5u \
+	  --at rsource=1k,10k --at cinput=1n --at imean=15.7u -j 2 --out build/input_capacitor/slow
 
 clean:
 	rm -rf build

@@ -59,5 +59,11 @@ input-capacitor: build
 	signoff sim datasheet/hoswake.toml input_capacitor --corner slow --at vdd=0.9 --at iload=5u \
 	  --at rsource=1k,10k --at cinput=1n --at imean=15.7u -j 2 --out build/input_capacitor/slow
 
+# typical curves of the datasheet from the benches and the model, outside CI
+plots: build
+	apt-get update -qq
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends python3-matplotlib >/dev/null
+	$(PYTHON) doc/plots.py
+
 clean:
 	rm -rf build

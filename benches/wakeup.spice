@@ -59,5 +59,12 @@ else
 end
 print t_wake_us vout_final_v
 echo "pgood = $&pgood_final"
+
+* waveforms for the datasheet
+set wr_singlescale
+set wr_vecnames
+let vout = v(vout)
+let pgood = v(pgood)
+wrdata wakeup.txt vout pgood
 .endc
 .end

@@ -172,7 +172,8 @@ def run_model(values, vdd, iload):
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     (folder / "hoswake_params.svh").write_text(fit.params_include(values))
-    sources = [ROOT / "model/hoswake.sv", ROOT / "model/wakeup_tb.sv", ROOT / "rtl/pgood_ctrl.sv"]
+    sources = [ROOT / "model/hoswake.sv", ROOT / "model/hoswake_harness.sv", ROOT / "model/wakeup_tb.sv",
+               ROOT / "rtl/pgood_ctrl.sv"]
     compile_ = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(folder), "-o",
                                str(folder / "wakeup.vvp"), *map(str, sources)],
                               capture_output=True, text=True)

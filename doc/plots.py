@@ -96,7 +96,7 @@ def record():
     folder = BUILD / "record"
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
-    sources = ["model/record_tb.sv", "model/hoswake.sv", "rtl/pgood_ctrl.sv"]
+    sources = ["model/record_tb.sv", "model/hoswake_harness.sv", "model/hoswake.sv", "rtl/pgood_ctrl.sv"]
     compile_ = ["iverilog", "-g2012", "-Wall", "-I", "model", "-o", str(folder / "record.vvp"), *sources]
     if run_logged(compile_, folder / "compile.log") != 0:
         raise Failure(f"iverilog failed, see {folder / 'compile.log'}")

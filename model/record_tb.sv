@@ -1,5 +1,4 @@
 `timescale 1ns / 1ps
-`include "hoswake_params.svh"
 
 module record_tb;
 
@@ -9,39 +8,19 @@ module record_tb;
 
   real vin, seconds;
   real iload = 0.0;
-  real vref = 0.3;
   real vout;
   logic en;
-  logic clk = 1'b0;
-  logic trip, pgood;
+  logic pgood;
   string path;
   int file;
 
-  hoswake #(`HOSWAKE_PARAMS) dut (
-      .VIN  (vin),
-      .VOUT (vout),
-      .VREF (vref),
-      .EN   (en),
-      .TRIP (trip),
-      .ILOAD(iload)
-  );
-
-  pgood_ctrl controller (
-      .clk  (clk),
+  hoswake_harness harness (
+      .vin  (vin),
+      .iload(iload),
       .en   (en),
-      .trip (trip),
+      .vout (vout),
       .pgood(pgood)
   );
-
-  // 4 MHz control clock
-  initial begin
-    #37;
-    forever begin
-      clk = 1'b1;
-      #125 clk = 1'b0;
-      #125;
-    end
-  end
 
   // enable and load schedule
   // the first low is nonblocking so that the controller, already waiting,

@@ -1,5 +1,4 @@
 `timescale 1ns / 1ps
-`include "hoswake_params.svh"
 
 module wakeup_tb;
 
@@ -7,38 +6,18 @@ module wakeup_tb;
 
   real vin, iload, stop, seconds;
   string path;
-  real vref = 0.3;
   real vout;
   logic en;
-  logic clk = 1'b0;
-  logic trip, pgood;
+  logic pgood;
   int file;
 
-  hoswake #(`HOSWAKE_PARAMS) dut (
-      .VIN  (vin),
-      .VOUT (vout),
-      .VREF (vref),
-      .EN   (en),
-      .TRIP (trip),
-      .ILOAD(iload)
-  );
-
-  pgood_ctrl controller (
-      .clk  (clk),
+  hoswake_harness harness (
+      .vin  (vin),
+      .iload(iload),
       .en   (en),
-      .trip (trip),
+      .vout (vout),
       .pgood(pgood)
   );
-
-  // 4 MHz control clock
-  initial begin
-    #37;
-    forever begin
-      clk = 1'b1;
-      #125 clk = 1'b0;
-      #125;
-    end
-  end
 
   // enable
   // the first low is nonblocking so that the controller, already waiting,

@@ -11,8 +11,8 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import fit  # noqa: E402
 
-SOURCES = [ROOT / "model" / "hoswake.sv", ROOT / "model" / "wakeup_tb.sv",
-           ROOT / "rtl" / "pgood_ctrl.sv"]
+SOURCES = [ROOT / "model" / "hoswake.sv", ROOT / "model" / "hoswake_harness.sv",
+           ROOT / "model" / "wakeup_tb.sv", ROOT / "rtl" / "pgood_ctrl.sv"]
 
 US = 1e-6
 NS = 1e-9

@@ -76,6 +76,11 @@ Departures from the architecture
      - The local reservoir on VSW is 24 pF in two cap_cmim units.
      - With 5.4 pF the plate edges drooped VSW by 47 mV at fast against 30 mV.
        The first cut had 17 pF; see the failure table.
+   * - ls_det
+     - The PMOS load of the level shifter is gated by DET, not tied to VSS.
+     - While DET is high the load's gate sits at most 0.33 V below VCTL, under
+       threshold, and while DET is low the load lifts SHIFT at once, so the
+       output inverter is never left half on. See the failure table.
 
 Design failures
 ---------------
@@ -146,6 +151,20 @@ Design failures
    * - ls_det
      - 191 nA from VCTL at tt with a 30 um load.
      - 50 um load: at most 142 nA at fast.
+   * - ls_det
+     - The regulation deck at fast, 0.65 V and 5 uA drew 5.32 uA from VCTL,
+       all of it in ls_det (a sense source in a scratch copy of the macro).
+       The 0.15 x 50 um load lifted SHIFT at about 16 mV/ns after each DET
+       fall, so the output inverter conducted from both rails for tens of
+       nanoseconds in each of 25 bursts. The detector bench measures VCTL
+       only with DET settled, and no row holds the VCTL current.
+     - The load is gated by DET (0.15 x 1 um). ls_det alone at ff, 85 C and
+       1.32 V, with DET low for 100 ns in every 400 ns and 30 fF on TRIP,
+       drew 214 nA in place of 5060 nA, of which about 100 nA charges TRIP's
+       load, and TRIP fell 1.4 ns after DET in place of 57 ns. With DET held
+       at 1.0 V it draws 76 nA at ff, 0.2 nA at tt. A keeper on SHIFT behind a
+       starved first inverter, tried first, gave 505 to 1191 nA over ten
+       sizings, because the 50 um load still set the slow rise.
    * - pump bench
      - The loop variable of the bench was named ``run``, which is also a net
        of the clock chain, so the control loop read a node voltage and the

@@ -158,13 +158,17 @@ Design failures
        fall, so the output inverter conducted from both rails for tens of
        nanoseconds in each of 25 bursts. The detector bench measures VCTL
        only with DET settled, and no row holds the VCTL current.
-     - The load is gated by DET (0.15 x 1 um). ls_det alone at ff, 85 C and
+     - The load is gated by DET (0.15 x 2 um). ls_det alone at ff, 85 C and
        1.32 V, with DET low for 100 ns in every 400 ns and 30 fF on TRIP,
-       drew 214 nA in place of 5060 nA, of which about 100 nA charges TRIP's
-       load, and TRIP fell 1.4 ns after DET in place of 57 ns. With DET held
-       at 1.0 V it draws 76 nA at ff, 0.2 nA at tt. A keeper on SHIFT behind a
-       starved first inverter, tried first, gave 505 to 1191 nA over ten
-       sizings, because the 50 um load still set the slow rise.
+       drew 216 nA in place of 5060 nA, of which about 100 nA charges TRIP's
+       load, and TRIP fell 2.2 ns after DET in place of 57 ns. With DET held
+       at 1.0 V it draws 42 nA at ff and 0.1 nA at tt. A keeper on SHIFT
+       behind a starved first inverter, tried first, gave 505 to 1191 nA
+       over ten sizings, because the 50 um load still set the slow rise. A
+       1 um load stopped the 40-seed detector run at seed 7 with a time step
+       too small as DET rose, in the CI run of 5f0898d. With 2 um all 40
+       seeds ran (``signoff sim signoff/core.toml detector --corner tt`` on a
+       scratch copy).
    * - pump bench
      - The loop variable of the bench was named ``run``, which is also a net
        of the clock chain, so the control loop read a node voltage and the

@@ -467,22 +467,22 @@ CI run that the README names (``build/signoff/hoswake/spec/modes/*/run.log``):
    * - burst that EN cuts (ns)
      - 142
      - 241
-     - 111
+     - 110
    * - DET when EN falls (uV)
-     - 3
-     - 3
-     - -17
+     - 1
+     - 2
+     - 10
    * - VOUT when EN rises (V)
      - 0.748
      - 0.763
-     - 0.717
+     - 0.718
    * - highest plate drive while EN is low (mV)
-     - 0.076
-     - 20.5
+     - 0.075
+     - 20.6
      - 0.017
    * - re-wake to within 3 % (us)
      - 1.56
-     - 2.70
+     - 2.69
      - 1.27
    * - VOUT 19 to 20 us into the ramp (V)
      - 0.998
@@ -492,7 +492,7 @@ CI run that the README names (``build/signoff/hoswake/spec/modes/*/run.log``):
 The output capacitor drains by about 0.25 V in the 5 us without the pump,
 so the re-wake starts well below the lower trip and above the detector's
 lockout release. The plate drive is read from 100 ns after EN falls, and at
-slow its largest value (20.5 mV) stands at the start of that window, on the
+slow its largest value (20.6 mV) stands at the start of that window, on the
 decay of the cut burst's last plate edge. The CI run of the first drawn core
 gave 0.54 mV there. The re-wake became shorter with the
 detector's start hold, which lets the pump run from the moment EN rises.
@@ -660,7 +660,7 @@ the divider. With a rising output the lead capacitors carry the rise to the
 tap, so the burst after such an enable ends sooner.
 
 In the CI run that the README names, with the core extracted,
-det_false_high_ns was 0 at every corner, det_start_ns was 808, 1054 and
+det_false_high_ns was 0 at every corner, det_start_ns was 809, 1055 and
 562 ns at tt, slow and fast, and pgood_hold gave no drop at any of its
 twelve points.
 
@@ -1110,16 +1110,16 @@ extracted. The detector's figures serve both input ends.
      - 10.9
      - 17.5
    * - DELAY_RISE (ns)
-     - 44.3
-     - 51.4
-     - 36.7
+     - 44.5
+     - 51.5
+     - 36.9
    * - DELAY_FALL (ns)
-     - 103.9
-     - 151.8
-     - 66.1
+     - 104.0
+     - 152.3
+     - 66.3
    * - T_START (ns)
-     - 808
-     - 1054
+     - 809
+     - 1055
      - 562
    * - C_OUT (pF)
      - 100.0

@@ -1,0 +1,860 @@
+Hoswake datasheet
+=================
+
+Hoswake is a skip-mode boost charge pump hard macro on IHP SG13G2. It lifts
+an energy harvester's rail of 0.65 to 0.9 V to a regulated 1.00 V for an
+always-on domain, and reaches regulation within 20 us of enable. A
+cross-coupled voltage doubler with two flying capacitors charges a 100 pF
+output capacitor. A ring oscillator on the input rail clocks it through a
+non-overlapping phase generator and tapered plate drivers. A detector
+supplied from the output compares 0.30 of the output with a 0.30 V reference
+and stops the ring while the output is above its upper trip, so the pump runs
+in short bursts only while the output sags. A power-good controller on the
+control domain's 4 MHz clock turns the detector's TRIP into PGOOD.
+
+.. code-block:: text
+
+    VIN 0.65-0.9 V                                                        VOUT 1.00 V
+      |                                                                       |
+    powergate --VSW--> ring_osc --CK,RUN,TAP--> nonoverlap --P1,P2--> taper x2 --PH1,PH2--> doubler --+-- outcap 100 pF
+      ^ EN, ENB          ^ STOP                                                                |
+                         +------------- DET (high stops the ring) <------ detector <------------+
+                                              |                             ^ VREF 0.30 V
+                                              +--> ls_det --TRIP--> pgood_ctrl (4 MHz) --> PGOOD
+
+When EN rises with the output at 0 V, the detector cannot yet run and calls
+for pumping, so the ring runs at once and the doubler charges the output
+towards twice the input less its losses. Above about 0.9 V the comparator
+takes over. At the upper trip (1.00 V) DET stops the ring at the end of the
+current phase, the load and the detector drain the output to the lower trip,
+10 to 18 mV below, and the next burst starts. The regulation level follows
+VREF (1.00 V times VREF / 0.30 V) and is not trimmed.
+
+In power-down (EN low) the power gate cuts the clock chain from VIN, both
+plate drives rest low, the divider and the comparator's bias are open, and
+TRIP and PGOOD are low. VOUT then floats at or below VIN.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - domain
+     - description
+   * - VIN
+     - supply
+     - 0.65 to 0.9 V
+     - harvester rail, direct to the doubler and through the power gate to
+       the clock chain
+   * - VOUT
+     - supply out
+     - 1.00 V
+     - regulated rail, supplies the detector
+   * - VCTL
+     - supply
+     - 1.08 to 1.32 V
+     - control domain, for the enable inverter and the TRIP level shifter
+   * - VSS
+     - ground
+     -
+     - substrate ground of every block
+   * - EN
+     - input
+     - VCTL
+     - high runs the pump, low is power-down
+   * - VREF
+     - input
+     - 0.30 V
+     - regulation reference, taken through at most 50 kOhm
+   * - TRIP
+     - output
+     - VCTL
+     - high while the output is above its trip
+
+The controller ``pgood_ctrl`` (``rtl/pgood_ctrl.sv``) is delivered as RTL
+for the chip's control domain. Its ports are ``clk`` (4 MHz), ``en`` (the
+macro's EN), ``trip`` (the macro's TRIP) and ``pgood``.
+
+Absolute maximum ratings
+------------------------
+
+Every transistor of the macro is a thin-oxide sg13_lv device, rated by the
+kit for 1.2 V plus 10 % (1.32 V) across its gate oxide. The limits below keep
+the pins inside that rating. They were not run beyond the operating ranges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - min
+     - max
+     - unit
+     - note
+   * - VIN to VSS
+     - 0
+     - 0.9
+     - V
+     - the doubler's plates swing to twice VIN
+   * - VCTL to VSS
+     - 0
+     - 1.32
+     - V
+     - thin-oxide rating
+   * - VOUT to VSS, forced
+     - 0
+     - 1.32
+     - V
+     - thin-oxide rating of the detector and the load
+   * - EN to VSS
+     - 0
+     - VCTL
+     - V
+     -
+   * - VREF to VSS
+     - 0
+     - 0.39
+     - V
+     - 0.396 V would regulate VOUT to 1.32 V
+   * - junction temperature
+     - 0
+     - 85
+     - C
+     - range of the proof
+
+Inside the doubler the rating is not held everywhere. The design notes
+(section Start-up oxide stress) show that the first plate edge after a rest,
+at each burst start and at each enable with a charged output, takes the
+opposite charge switch to 1.40 V from gate to bulk at tt and 1.50 V at fast,
+while its channel is inverted. The start from 0 V and the running pump stay
+under 1.32 V. This row is listed as unmet at the end of this datasheet.
+
+Recommended operating conditions
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - min
+     - typ
+     - max
+     - unit
+   * - VIN
+     - 0.65
+     - 0.75
+     - 0.9
+     - V
+   * - VCTL
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - VREF
+     -
+     - 0.30
+     -
+     - V
+   * - VREF source impedance
+     -
+     -
+     - 50
+     - kOhm
+   * - load current from VOUT
+     - 0
+     -
+     - 5
+     - uA
+   * - temperature
+     - 0
+     - 27
+     - 85
+     - C
+   * - controller clock
+     -
+     - 4
+     -
+     - MHz
+   * - capacitance at VIN (see Input capacitor)
+     - 1
+     -
+     -
+     - nF
+
+EN and the controller's clock come from the VCTL domain. VCTL is above VIN
+at every corner, so EN drives the power gate without a level shifter.
+
+Electrical characteristics
+--------------------------
+
+Every figure in this section was made by ``.ci/run`` on a clean clone of
+commit cb3dac2 (the ``signoff run`` of ``signoff/hoswake.toml`` and
+``signoff/core.toml`` inside it). The three corners are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - transistors
+     - VIN
+     - VCTL
+     - temperature
+     - resistors and capacitors
+   * - tt
+     - typical
+     - 0.75 V
+     - 1.2 V
+     - 27 C
+     - typical
+   * - slow
+     - ss
+     - 0.65 V
+     - 1.08 V
+     - 0 C
+     - wcs
+   * - fast
+     - ff
+     - 0.9 V
+     - 1.32 V
+     - 85 C
+     - bcs
+
+Where a row names its input and load, every corner runs at those points
+with its own transistors, VCTL and temperature. Min and max are taken over
+the three corners and the points, and typ is tt at the point named. The
+source "extracted" means that the core (doubler and detector) was simulated
+from its extracted layout and the other blocks from their schematics with
+estimated wire loads, "schematic" that the bench holds no drawn block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 27 8 8 8 6 15
+
+   * - parameter
+     - conditions
+     - min
+     - typ
+     - max
+     - unit
+     - source, bench
+   * - output level, mean
+     - VIN 0.65 and 0.9 V, load 0 and 5 uA, typ at 0.65 V and 5 uA
+     - 0.993
+     - 0.998
+     - 1.019
+     - V
+     - extracted, regulation
+   * - output ripple, peak to peak
+     - as above
+     - 24.0
+     - 31.7
+     - 80.2
+     - mV
+     - extracted, regulation
+   * - upper trip
+     - output ramped through the trip at 1.5 mV/ns
+     - 1.001
+     - 1.001
+     - 1.003
+     - V
+     - extracted, detector
+   * - hysteresis
+     - as above
+     - 10.9
+     - 12.2
+     - 17.5
+     - mV
+     - extracted, detector
+   * - regulation level, sigma
+     - 40 mismatch seeds, tt only
+     -
+     - 6.48
+     -
+     - mV
+     - extracted, detector (core)
+   * - droop on a load step
+     - 0 to 5 uA in 100 ns, corner's VIN
+     - 16.4
+     - 20.7
+     - 35.2
+     - mV
+     - extracted, droop
+   * - wake-up time
+     - from EN with VOUT at 0 V, 0.65 V, 5 uA
+     - 4.44
+     - 6.19
+     - 10.94
+     - us
+     - extracted, wakeup
+   * - re-wake time
+     - EN low within a burst, then high with VOUT drained, 0.65 V, 5 uA
+     - 1.27
+     - 1.56
+     - 2.69
+     - us
+     - extracted, modes
+   * - detector delay to stop
+     - upper trip crossed to DET high
+     - 36.9
+     - 44.5
+     - 51.5
+     - ns
+     - extracted, detector
+   * - detector delay to pump
+     - lower trip crossed to DET low
+     - 66.3
+     - 104.0
+     - 152.2
+     - ns
+     - extracted, detector
+   * - detector start
+     - EN rising with VOUT held at 0.90 V, to DET able to stop
+     - 562
+     - 809
+     - 1055
+     - ns
+     - extracted, detector_start
+   * - input current, no load
+     - regulating, VIN 0.65 and 0.9 V, typ at 0.75 V
+     - 3.05
+     - 4.34
+     - 9.37
+     - uA
+     - extracted, regulation
+   * - input current, 5 uA load
+     - regulating, VIN 0.65 and 0.9 V, typ at 0.65 V
+     - 15.6
+     - 22.7
+     - 28.3
+     - uA
+     - extracted, regulation
+   * - VCTL current
+     - regulating, VIN 0.65 and 0.9 V, load 0 and 5 uA, typ at 0.65 V and
+       5 uA
+     - 8
+     - 101
+     - 247
+     - nA
+     - extracted, regulation
+   * - level shifter current from VCTL
+     - DET settled high
+     - 0.008
+     - 0.19
+     - 37.8
+     - nA
+     - extracted, detector
+   * - efficiency, 5 uA load
+     - VIN 0.65 V
+     - 27.1
+     - 33.9
+     - 34.0
+     - %
+     - extracted, regulation
+   * - efficiency, 5 uA load
+     - VIN 0.9 V
+     - 28.5
+     - 36.4
+     - 36.4
+     - %
+     - extracted, regulation
+   * - input current in power-down
+     - EN low, output unloaded, corner's VIN
+     - 0.074
+     - 2.54
+     - 127
+     - nA
+     - extracted, powerdown
+   * - VCTL current in power-down
+     - as above
+     - 0.027
+     - 0.34
+     - 13.9
+     - nA
+     - extracted, powerdown
+   * - detector current from VOUT
+     - regulating, DET settled
+     - 0.84
+     - 1.23
+     - 2.12
+     - uA
+     - extracted, detector
+   * - pump current into 0.99 V held
+     - corner's VIN
+     - 13.2
+     - 54.8
+     - 129.1
+     - uA
+     - extracted, pump
+   * - ring frequency
+     - corner's VIN
+     - 29.9
+     - 56.3
+     - 81.5
+     - MHz
+     - schematic, ring
+
+Efficiency is the output power (VOUT times the load current) over the power
+taken from VIN, with VCTL excluded, averaged over the last 10 us of each
+regulation run by ``benches/efficiency.py``.
+
+Typical curves
+--------------
+
+``make plots`` runs the benches and the model, keeps their data under
+``build/plots/`` and draws these curves with ``doc/plots.py``, which stamps
+each picture as generated. The curves below were drawn on the tree of commit
+4bedd9d, with the core extracted and the other blocks on their schematics,
+outside CI. That was before the level shifter's load changed, which moved
+the figures of these benches by under 0.5 % (the efficiency at tt, 0.65 V
+and 5 uA is 34.06 % in the curves and 33.95 % in the table).
+
+.. image:: wakeup.png
+   :alt: wake-up of VOUT and PGOOD at tt, slow and fast
+
+Wake-up from an empty output at 0.65 V and 5 uA. The wake-up ends when the
+output's 1 us running mean is within 3 % of its final value and PGOOD is
+high.
+
+.. image:: ripple.png
+   :alt: output ripple at 0.65 V and 0.9 V in
+
+Regulation at tt with 5 uA. At 0.9 V the pump is stronger, each burst
+overshoots further past the upper trip, and the bursts are fewer.
+
+.. image:: efficiency.png
+   :alt: efficiency against load at 0.65 V and 0.9 V in
+
+Efficiency at tt, output power over input power with VCTL excluded, over the
+last 10 us of each regulation run. At light load the detector's own
+current (1.23 uA at tt) is a large share of what the pump delivers, and the
+window holds only 3 to 12 bursts, so these points are coarse.
+
+.. image:: model_record.png
+   :alt: 1 ms record of the real-number model
+
+A 1 ms record of the real-number model at tt with 0.65 V in, drawn from the
+model and not from transistors. EN rises at 1 us, the load steps from 0 to
+5 uA at 150 us and to 1 uA at 400 us, EN is low from 600 to 640 us, and the
+load falls to 0 at 850 us. PGOOD rises 5.5 us after EN and again 3.8 us
+after EN returns. While EN is low the load drains the output to 0.61 V. No
+CI run covers this record on transistors.
+
+Input capacitor
+---------------
+
+The pump draws its input charge in bursts of about 50 to 80 ns, with peaks
+near 1 mA, while the mean input current is 5 to 30 uA. A harvester's own
+impedance cannot deliver the bursts, so VIN needs a capacitor to VSS at the
+pin. A capacitor of 1 nF keeps VIN within 50 mV of its rest level through a
+burst.
+
+The largest charge of one burst is 22.4 pC, at slow with 0.9 V in and
+5 uA, so 50 mV needs at least 0.45 nF. 1 nF leaves a factor of 2.2 for the
+capacitor's tolerance and bias loss. The bench ``benches/input_capacitor.spice``
+is the regulation deck with the harvester behind a source resistance and the
+capacitor at the pin. The harvester's open-circuit voltage is set to the
+corner's VIN plus the mean input current times the resistance, so that VIN
+rests at the corner's level. The mean current (parameter ``imean``) is the
+input current of a run behind 10 Ohm at the same corner and load. The deck
+prints, for the bursts inside its last 10 us, the worst drop of VIN from its
+level where DET falls to its lowest point before the next burst.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - VIN (V)
+     - load (uA)
+     - source
+     - bursts
+     - charge per burst (pC)
+     - peak pin current (mA)
+     - VIN droop (mV)
+   * - fast
+     - 0.9
+     - 5
+     - 1 kOhm
+     - 12
+     - 16.6
+     - 0.95
+     - 14.5
+   * - fast
+     - 0.9
+     - 5
+     - 10 kOhm
+     - 12
+     - 16.7
+     - 0.97
+     - 14.7
+   * - slow
+     - 0.9
+     - 5
+     - 1 kOhm
+     - 7
+     - 22.5
+     - 0.60
+     - 19.6
+   * - slow
+     - 0.9
+     - 5
+     - 10 kOhm
+     - 7
+     - 22.5
+     - 0.60
+     - 19.8
+   * - fast
+     - 0.9
+     - 0
+     - 1 kOhm
+     - 4
+     - 16.8
+     - 0.95
+     - 15.0
+   * - fast
+     - 0.9
+     - 0
+     - 10 kOhm
+     - 4
+     - 16.9
+     - 0.95
+     - 15.4
+   * - fast
+     - 0.65
+     - 5
+     - 10 kOhm
+     - 26
+     - 11.2
+     - 0.23
+     - 7.2
+   * - slow
+     - 0.65
+     - 5
+     - 10 kOhm
+     - 17
+     - 12.3
+     - 0.09
+     - 5.8
+
+The first four rows are made by ``make input-capacitor``, which runs
+``signoff sim datasheet/hoswake.toml input_capacitor`` at fast and slow with
+0.9 V, 5 uA, 1 and 10 kOhm and 1 nF. The other rows came from the same
+command with the load, input and ``imean`` set by hand (``imean`` 6.68 uA at
+fast and no load, 28.3 uA at fast and 0.65 V, 22.3 uA at slow and 0.65 V).
+All ran with the circuits of commit 36f93f7 and the core extracted, outside
+CI.
+Bursts carry the most charge at 0.9 V, where the pump is strongest, and no
+load gives the same charge per burst. The tt corner was not run.
+
+Power-good timing
+-----------------
+
+``pgood_ctrl`` samples TRIP on each rising edge of the 4 MHz clock. A sample
+is high when TRIP is high at the edge or has risen since the edge before, so
+a TRIP high shorter than a clock period still counts. Samples pass a two-flop
+synchroniser. PGOOD rises on the eighth edge after the first synchronised
+high sample, and falls once four samples in a row are low, after which the
+next high sample starts the count again. EN low resets the controller at
+once, and its release passes two flops.
+
+.. list-table::
+   :header-rows: 1
+
+   * - event
+     - PGOOD
+     - rising clock edge, counting the first edge after the event as 1
+     - time at 4 MHz
+   * - EN rises
+     - stays low
+     - samples are taken from edge 3
+     - 0.5 to 0.75 us
+   * - TRIP rises and stays high
+     - rises
+     - 10
+     - 2.25 to 2.5 us
+   * - TRIP falls and stays low
+     - falls
+     - 6
+     - 1.25 to 1.5 us
+   * - TRIP low at one to three edges
+     - stays high
+     -
+     -
+   * - TRIP high for less than a period, between two edges
+     - counts as one high sample
+     - 1
+     -
+   * - EN falls
+     - falls at once
+     -
+     -
+
+In regulation TRIP is low only while a burst runs and for the detector's
+falling delay, well under four periods, so PGOOD stays high. It falls when
+the load exceeds what the pump can deliver and the output stays under the
+lower trip for a microsecond.
+
+The controller's bench (``benches/logic_tb.sv``) runs ``rtl/pgood_ctrl.sv``
+around the real-number model at tt and checks PGOOD after every clock edge
+against the timing above, through a wake-up from 0 V, TRIP lows of one to
+four cycles, short TRIP highs, EN falls and toggles, and load steps that
+include an overload. The reset test (``benches/reset_tb.sv``) starts with
+every input unknown and checks PGOOD at both edges of every clock cycle after
+reset for 100 us of random TRIP and EN activity. The flow
+(``flow/run.sh``) takes the controller through the kit's OpenROAD flow on
+sg13g2_stdcell with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
+and a 5 % derate on a 250 ns clock. EN and TRIP are asynchronous inputs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - value
+   * - bench failures, 464 clock edges
+     - 0
+     - 0
+   * - unknown outputs after reset, 799 checks
+     - 0
+     - 0
+   * - worst setup slack, slow and fast
+     - at least 0
+     - 4.63 ns
+   * - worst hold slack, slow and fast
+     - at least 0
+     - 0.099 ns
+   * - routing and DRC violations
+     - 0
+     - 0
+
+The routed controller holds 17 flip-flops and 72 cells, 1386 um2 of cells
+in a core of 100 x 100 um, which the platform's power ring needs.
+
+Real-number model
+-----------------
+
+``model/hoswake.sv`` (module ``hoswake``) is a timed real-number model of the
+macro for chip simulation in SystemVerilog. PGOOD comes from the controller's
+own RTL on the chip's clock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - type
+     - description
+   * - VIN
+     - input real
+     - input rail (V)
+   * - VOUT
+     - output real
+     - regulated rail (V)
+   * - VREF
+     - input real
+     - reference (V), the trip scales with VREF / 0.30
+   * - EN
+     - input logic
+     - high runs the pump
+   * - TRIP
+     - output logic
+     - high while the detector reports the output above its trip
+   * - ILOAD
+     - input real
+     - current drawn from VOUT by the load (A)
+
+The ring runs whole phases while EN is high and DET is low. Each phase moves
+the charge I(VOUT)/(2 F_OSC) into the output, where
+I(V) = min(ISAT, (VOC - V)/ROUT) and never negative. Between phases the output
+capacitor C_OUT discharges by ILOAD plus the detector's IQ. The comparator
+trips at V_TRIP and releases V_HYST below it, and DET follows after
+DELAY_RISE or DELAY_FALL. DET is low while EN is low, for T_START after EN
+rises, and while VOUT is under V_LOCKOUT. Every parameter is given at 0.65 V
+(suffix ``_LO``) and 0.9 V (``_HI``) and is linear in VIN between them. The
+design notes (section Real-number model) give the fit of each parameter.
+
+The defaults are the typical corner. ``model/hoswake_params.svh`` holds the
+same set as the macro ``HOSWAKE_PARAMS``. For another corner, override the
+parameters from the table below.
+
+.. code-block:: systemverilog
+
+    `include "hoswake_params.svh"
+
+    hoswake #(`HOSWAKE_PARAMS) charge_pump (
+        .VIN  (v_harvest),
+        .VOUT (v_always_on),
+        .VREF (v_reference),
+        .EN   (pump_enable),
+        .TRIP (trip),
+        .ILOAD(i_always_on)
+    );
+
+    pgood_ctrl power_good (
+        .clk  (clk_4mhz),
+        .en   (pump_enable),
+        .trip (trip),
+        .pgood(pgood)
+    );
+
+VIN, VREF and ILOAD may change at any time, and the model takes each change
+at once. The model integrates the output every nanosecond (parameter
+``T_STEP``), so a long record runs in seconds. The model does not show the
+input current's bursts, the ripple within a phase, the input's droop behind
+a source impedance, the plate stress, or the overshoot when EN rises on a
+charged output beyond the start time that it includes.
+
+The parameters that the model bench fitted at each corner in the CI run
+named under Electrical characteristics, with the core extracted. The
+detector's figures serve both input ends. In that run the model's wake-up
+agreed with the transistors' within 0.05 % at tt, 4.54 % at slow and 0.07 %
+at fast (limit 10 %), and the model's pump current at 0.8 V held within
+4.5, 4.6 and 8.2 % of the circuit's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - tt
+     - slow
+     - fast
+   * - F_OSC_LO / F_OSC_HI (MHz)
+     - 41.3 / 78.6
+     - 29.9 / 69.2
+     - 51.5 / 81.5
+   * - ISAT_LO / ISAT_HI (uA)
+     - 33.2 / 125.2
+     - 18.4 / 102.2
+     - 52.5 / 144.3
+   * - VOC_LO / VOC_HI (V)
+     - 1.124 / 1.545
+     - 1.129 / 1.560
+     - 1.110 / 1.521
+   * - ROUT_LO / ROUT_HI (kOhm)
+     - 5.81 / 4.80
+     - 10.54 / 6.02
+     - 4.17 / 4.11
+   * - IQ (uA)
+     - 1.23
+     - 0.84
+     - 2.12
+   * - V_TRIP (V)
+     - 1.0012
+     - 1.0018
+     - 1.0027
+   * - V_HYST (mV)
+     - 12.2
+     - 10.9
+     - 17.5
+   * - DELAY_RISE (ns)
+     - 44.5
+     - 51.5
+     - 36.9
+   * - DELAY_FALL (ns)
+     - 104.0
+     - 152.3
+     - 66.3
+   * - T_START (ns)
+     - 809
+     - 1055
+     - 562
+   * - C_OUT (pF)
+     - 100.0
+     - 110.0
+     - 90.1
+   * - V_LOCKOUT (V)
+     - 0.65
+     - 0.65
+     - 0.65
+
+The detector's parameters (IQ, V_TRIP, V_HYST, the delays and T_START) take
+the same value at both input ends, since the detector runs from the output.
+
+Layout
+------
+
+.. image:: core.png
+   :alt: drawn core of doubler and detector
+
+The core, which holds the doubler and the detector, is drawn by
+``layout/core.py`` from the kit's PCells with hand-placed metal. It measures
+175.72 x 99.43 um (17472 um2), with the doubler on the left and the detector
+on the right. Every port is labelled on Metal2 in the top cell. signoff finds
+no violation of the kit's main and maximal DRC decks and an LVS match of 67
+devices and 9 ports.
+
+Matching is drawn where the regulation level depends on it:
+
+- The comparator's PMOS input pair and its NMOS loads are each a
+  common-centroid ABBA row with a dummy at each end.
+- The ten divider units (three below the tap, seven above) are interdigitated
+  in one row with a dummy at each end, beside the six bias units.
+- The doubler's two halves, each with its flying capacitor, charge switch and
+  well coupling capacitor, are mirrored about the centre line.
+
+The regulation level's sigma over 40 mismatch seeds at tt is 6.48 mV with
+the core extracted (limit 8 mV).
+
+The other blocks are schematic only, with estimated wire loads, and are not
+drawn. The largest of them are capacitors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - content
+     - MIM area (um2)
+   * - outcap
+     - 100 pF, 12 cap_cmim units of 74.5 x 74.5 um
+     - 66600
+   * - powergate
+     - PMOS header, enable inverter and a 24 pF VSW reservoir of two
+       90 x 90 um units
+     - 16200
+   * - ring_osc, nonoverlap, taper, ls_det
+     - logic-sized devices
+     -
+
+The controller ``pgood_ctrl`` is placed and routed by the kit's OpenROAD flow
+(``flow/run.sh``) as a block of its own for the control domain, as the
+section on power-good timing gives.
+
+Unmet rows and open items
+-------------------------
+
+Two rows miss their limits after the attempts that the design notes record.
+They stay listed in ``signoff/pending``, which CI prints.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - best figure
+     - where
+   * - vox, doubler gate oxide
+     - at most 1.32 V
+     - 1.40 V at tt, 1.50 V at fast
+     - first plate edge after a rest, gate to bulk of the opposite charge
+       switch (extracted core)
+   * - pump current at 0.99 V, crossing
+     - at least 12 uA
+     - 10.7 uA
+     - ss, 0 C, 0.65 V with bcs passives, outside CI (``make crossings``)
+
+Wider charge switches with larger flying capacitors meet the pump's crossing
+in copies of the pump deck, but the doubler is not drawn for them, and their
+capacitors would exceed the 2 pF budget of each.
+
+These figures hold no row:
+
+- When EN rises on an output already at its trip, the detector calls for
+  pumping while its bias starts (0.56 to 1.05 us), so the output overshoots.
+  A copy of the pgood_hold deck at fast with 0.9 V in and no load peaked at
+  1.285 V (schematic, outside CI).
+- The detector draws 2.12 uA from VOUT at fast, over the 2 uA of the
+  architecture's budget.
+- The power-down input current at fast is 127 nA, met against 250 nA. Most
+  of it charges the empty output through the start-up clamps.
+- Efficiency is under 25 % below about 2 uA of load at tt (see the curves).
+  The stretch row holds only 0.65 V and 5 uA.

@@ -33,7 +33,10 @@ watches the detector.
 The blocks are hand-written SPICE subcircuits in `ip/`, one a file, and the
 power-good controller is `rtl/pgood_ctrl.sv`. The core (doubler and detector)
 is drawn; the other blocks are not. `model/hoswake.sv` is a timed
-real-number model of the macro for chip simulation.
+real-number model of the macro for chip simulation. The datasheet,
+[doc/datasheet.rst](doc/datasheet.rst), gives what an integrator needs: pins,
+ratings, operating conditions, electrical characteristics over the corners,
+power-good timing, the input capacitor, the model and typical curves.
 
 ## Model
 
@@ -43,13 +46,29 @@ are given at 0.65 V and 0.9 V in (suffixes `_LO` and `_HI`) and are linear in
 VIN between. The defaults are the typical corner, and `model/hoswake_params.svh`
 holds the same set as a macro for an instance's parameter list. PGOOD comes
 from `rtl/pgood_ctrl.sv` on the 4 MHz control clock, as in
-`model/wakeup_tb.sv`, which includes `hoswake_params.svh` by name. Icarus
+`model/hoswake_harness.sv`, which the model's wake-up and long-record
+testbenches share and which includes `hoswake_params.svh` by name. Icarus
 takes the first such file on its `-I` path, so the model bench's generated
 file wins there; a simulator that searches the including file's folder first
 would take the typical file in `model/` instead. The bench `model` of
 `signoff/hoswake.toml` fits the parameters at each corner from the block
 benches and compares the model's wake-up with the transistors'. Its
 equations and parameter tables are in `doc/design_notes.rst`.
+
+## Controller
+
+`rtl/pgood_ctrl.sv` raises PGOOD on the eighth clock edge after the first
+synchronised high sample of TRIP and drops it after four low samples in a
+row. `benches/logic_tb.sv` checks it around the model at every clock edge
+against the specified timing, through a wake-up, TRIP lows of one to four
+cycles, short TRIP highs, EN falls and toggles and load steps, and prints its
+failures. `benches/reset_tb.sv` starts with every input unknown and fails on
+any unknown output after reset. `benches/logic.sh` runs both in Icarus
+(bench logic, `make logic`). `flow/run.sh` takes the controller through the
+kit's OpenROAD flow with the slow and fast Liberty and a 5 % derate, and
+prints the worst slacks and the routing violations (bench flow); its results
+stay in `build/flow/`. It does not call the flow's own `make lvs`, which
+fails as installed.
 
 ## Layout
 
@@ -87,7 +106,7 @@ those rules.
 
 ## Results
 
-The figures were made by `.ci/run` on a clean clone of commit 69aa5e9, with
+The figures were made by `.ci/run` on a clean clone of commit cb3dac2, with
 HOME empty and PATH reduced to the system directories (the `signoff run` of
 each configuration inside it, read from its `spec/values.csv`). Corners are
 tt (0.75 V, 27 C), slow (ss, 0.65 V, 0 C, wcs passives) and fast (ff, 0.9 V,
@@ -96,26 +115,28 @@ worst figure of each corner is given, or the range for a row with two
 limits. The source column says whether the row's bench holds the core:
 "extracted" rows ran on the core extracted by signoff with capacitance only,
 and the other blocks on their schematics; "schematic" rows hold no drawn
-block; "model" rows compare the real-number model with such a run.
+block; "model" rows compare the real-number model with such a run. The
+controller's rows stand in the tt column alone: its bench and reset test run
+the RTL in Icarus, and the flow times its own slow and fast Liberty corners.
 
 | row | limit | tt | slow | fast | source | status |
 |---|---|---|---|---|---|---|
-| vout_mean (V) | 0.95 to 1.05 | 0.996 to 1.02 | 0.995 to 1.02 | 0.993 to 1.02 | extracted | met |
+| vout_mean (V) | 0.95 to 1.05 | 0.998 to 1.02 | 0.995 to 1.02 | 0.993 to 1.02 | extracted | met |
 | ripple (mV) | at most 100 | 77.8 | 80.2 | 74.5 | extracted | met |
 | wakeup (us) | at most 20 | 6.19 | 10.9 | 4.44 | extracted | met |
 | pd_current (nA) | at most 250 |  |  | 127 | extracted | met |
-| iq (uA) | at most 12 | 4.33 |  |  | extracted | met |
-| efficiency (%), stretch | at least 25 | 34.1 |  |  | extracted | met |
-| droop (mV), stretch | at most 50 | 19.3 | 16.6 | 35.1 | extracted | met |
+| iq (uA) | at most 12 | 4.34 |  |  | extracted | met |
+| efficiency (%), stretch | at least 25 | 33.9 |  |  | extracted | met |
+| droop (mV), stretch | at most 50 | 20.7 | 16.4 | 35.2 | extracted | met |
 | function_tt (V) | 0.95 to 1.05 | 0.998 |  |  | extracted | met |
 | function (V) | 0.95 to 1.05 | 0.998 | 0.996 | 0.996 | extracted | met |
 | startup (V) | at least 0.95 | 1.00 | 1.00 | 1.00 | extracted | met |
 | model_agreement (%) | at most 10 | 0.05 | 4.54 | 0.07 | model, extracted | met |
-| logic_bench | at most 0 |  |  |  |  | pending, not built |
-| logic_reset | at most 0 |  |  |  |  | pending, not built |
-| flow_setup_slack (ns) | at least 0 |  |  |  |  | pending, not built |
-| flow_hold_slack (ns) | at least 0 |  |  |  |  | pending, not built |
-| flow_violations | at most 0 |  |  |  |  | pending, not built |
+| logic_bench (failures) | at most 0 | 0 |  |  | RTL with the model | met |
+| logic_reset (unknown outputs) | at most 0 | 0 |  |  | RTL | met |
+| flow_setup_slack (ns) | at least 0 | 4.63 |  |  | routed, slow and fast Liberty | met |
+| flow_hold_slack (ns) | at least 0 | 0.099 |  |  | routed, slow and fast Liberty | met |
+| flow_violations | at most 0 | 0 |  |  | routed | met |
 
 The project adds rows of its own for the block budgets of the architecture,
 the mode changes, the detector's start and the model's pump.
@@ -135,8 +156,8 @@ the mode changes, the detector's start and the model's pump.
 | pgood_hold (drops) | at most 0 | 0 | 0 | 0 | extracted | met |
 | ring_rest (V) | at most 0.05 | 1.2e-06 | 1.7e-06 | 9.2e-06 | schematic | met |
 | plates_off (V) | at most 0.05 | 3.0e-08 | 3.1e-09 | 1.6e-06 | extracted | met |
-| modes_plates (V) | at most 0.05 | 7.6e-05 | 2.0e-02 | 1.7e-05 | extracted | met |
-| modes_rewake (us) | at most 20 | 1.56 | 2.70 | 1.27 | extracted | met |
+| modes_plates (V) | at most 0.05 | 7.5e-05 | 2.1e-02 | 1.7e-05 | extracted | met |
+| modes_rewake (us) | at most 20 | 1.56 | 2.69 | 1.27 | extracted | met |
 | modes_ramp (V) | 0.95 to 1.05 | 0.998 | 0.996 | 0.995 | extracted | met |
 
 The rows of the drawn core, from `signoff run signoff/core.toml`:
@@ -173,10 +194,8 @@ and wake-up measurement, then `signoff run` on each configuration in
 `.ci/run` installs what the tests need (make, and pytest and numpy from the
 distribution's packages for `/usr/bin/python3`) and calls `make test` after a
 clean build, which draws the core. It passes with an empty HOME and PATH
-reduced to the system directories. The CI run named above took 32 minutes on
-8 cores (217 CPU-minutes); an earlier clean-clone run of cf4a105, whose later
-changes touch comments, the layout of control code and the model bench's
-reading of its figures, took 28 minutes and printed the same figures.
+reduced to the system directories. The CI run named above took 30 minutes
+on 8 cores (212 CPU-minutes).
 
 | target | does |
 |---|---|
@@ -184,23 +203,28 @@ reading of its figures, took 28 minutes and printed the same figures.
 | layout | the core's GDS, `build/layout/core.gds` |
 | picture | `doc/core.png` from the GDS |
 | sim | the wake-up bench at tt |
+| logic | the controller's bench around the model and its reset test |
 | test | unit tests, then signoff on every configuration |
 | crossings | the block benches at the crossings, outside CI |
+| input-capacitor | the input droop behind 1 and 10 kOhm with 1 nF, outside CI |
+| plots | the datasheet's curves in `doc/`, outside CI |
 
 ## Sign-off
 
 `signoff` is the project's sign-off tool and must be installed to run the
 tests. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 In the CI run named above, `signoff/core.toml` gave SIGNOFF PASS and
-`signoff/hoswake.toml` SIGNOFF OPEN: every item that fails is listed in
-`signoff/pending`, which CI prints after the verdicts, together with the
-parts of the specification that are not built yet (the controller's bench,
-reset test and flow, the logic's planted fault, and the datasheet with its
-input capacitor), and two figures that miss and stay listed with their
-values: vox at tt and fast, and the pump's current at one crossing.
+`signoff/hoswake.toml` SIGNOFF OPEN: the one item that fails, vox at tt
+and fast, is listed in `signoff/pending`, which CI prints after the
+verdicts. The list also holds the pump's current at one crossing, which
+misses outside CI. Every part of the specification is built. Four planted
+faults are caught: the divider tap (LVS of the core), the power gate's
+polarity (pd_current), a ring stage's length (ring_frequency) and the
+controller's low count (logic_bench).
 
 ## Documents
 
+- `doc/datasheet.rst` is the datasheet.
 - `doc/design_review.rst` holds the review table of the plan, the cases of
   its second reading and the findings of the reviews of the first cut and of
   the drawn core.

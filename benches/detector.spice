@@ -25,16 +25,19 @@ voutsrc vout_src 0 pwl(
 routsrc vout_src vout_r 10
 voutsense vout_r vout 0
 
-xdut vin vout 0 ph1 ph2 vref en enb det core
+xdut vin vout 0 ph1 ph2 vref en enb det stop core
 xshift vctl 0 det trip ls_det
 cdet det 0 5f
+cstop stop 0 5f
 
 .control
 set num_threads=1
-save vout det trip voutsense#branch vctlsense#branch
+save vout det trip en xdut.xdet.low voutsense#branch vctlsense#branch
 tran 0.5n 31u 0 2n
 
 let detmid = v(det) - 0.5 * v(vout)
+meas tran vctl_level avg v(en) from=1u to=2u
+let vctl_level = 0.5 * vctl_level
 
 * thresholds on the slow ramps
 let first_stop_v = 99
@@ -46,6 +49,14 @@ if t_first < 14.5u
   meas tran first_stop_v find v(vout) at=t_first
 end
 meas tran trip_up_v find v(vout) when detmid=0 rise=1 from=8u to=14.5u
+
+* lockout: the output where the EN-rail inverter lets the detector go
+let lockout_v = 99
+let t_lockout = 0
+meas tran t_lockout when v(xdut.xdet.low)=vctl_level fall=1 from=0.3u to=8u
+if t_lockout > 0.3u
+  meas tran lockout_v find v(vout) at=t_lockout
+end
 meas tran trip_down_v find v(vout) when detmid=0 fall=1 from=16u to=22.5u
 let level_mv = 1000 * (trip_up_v - 1.0)
 let hysteresis_mv = 1000 * (trip_up_v - trip_down_v)
@@ -90,7 +101,7 @@ let trip_low_max_v = 99
 meas tran t_start when detstart=0 rise=1 from=0.3u to=14.5u
 meas tran trip_low_max_v max v(trip) from=0 to=t_start
 
-print first_stop_v trip_up_v trip_down_v level_mv hysteresis_mv delay_ns delay_down_ns
+print first_stop_v lockout_v trip_up_v trip_down_v level_mv hysteresis_mv delay_ns delay_down_ns
 print iout_ua iout_total_ua iout_off_ua ls_ictl_na trip_low_max_v det_low_state det_high_state
 .endc
 .end

@@ -23,7 +23,7 @@ rref vref_src vref 50k
 vdetoff detoff_src 0 0
 rdetoff detoff_src detoff 1k
 rdeton vctl deton 1k
-xcore vin vout 0 ph1 ph2 vref detoff deton det core
+xcore vin vout 0 ph1 ph2 vref detoff deton det detstop core
 
 * output: free on the output capacitor first, then held, then open without
 * the capacitor for the unloaded level

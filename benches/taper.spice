@@ -23,7 +23,7 @@ rref vref_src vref 50k
 vdetoff detoff_src 0 0
 rdetoff detoff_src detoff 1k
 rdeton vctl deton 1k
-xcore vin vout 0 ph1 ph2 vref detoff deton det core
+xcore vin vout 0 ph1 ph2 vref detoff deton det detstop core
 
 * output held at its regulated level
 vhold hold 0 1.0

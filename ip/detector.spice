@@ -1,4 +1,4 @@
-.subckt detector VOUT VSS VREF EN ENB DET
+.subckt detector VOUT VSS VREF EN ENB DET STOP
 * divider, 10 units of 544 kOhm over 1000 um2, tap at 0.30
 XR1 VSS D1 VSS rhigh w=0.5u l=200u
 XR2 D1 D2 VSS rhigh w=0.5u l=200u
@@ -16,8 +16,8 @@ XPDIV DTOP ENB VOUT VOUT sg13_lv_pmos w=4u l=0.13u
 
 * lead across the upper leg, about balanced against the tap load at tt.
 * split so that the step of DTOP lands the tap under its ratio when EN rises
-XCLEAD TAP DTOP cap_cmim w=4u l=4u
-XCLEADV TAP VOUT cap_cmim w=5.6u l=5.6u
+XCLEAD TAP DTOP cap_cmim w=5.9u l=5.9u
+XCLEADV TAP VOUT cap_cmim w=3.5u l=3.5u
 
 * comparator rail, switched so that PBIAS rests at 0 V and the bias starts
 * strong when EN rises. from VOUT it took 0.4 to 0.8 us through the chain
@@ -67,15 +67,20 @@ XNU LOW VOUT LOWS VSS sg13_lv_nmos w=0.15u l=2u
 * diode raises the release at ss, where the comparator needs more supply
 XND LOWS LOWS VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 
-* start hold. T ramps from 0 V on a weak fixed current, and XPO holds OUT3
-* high while the stages come up, which can report a regulated output for
-* about 0.1 us on the way. a PBIAS mirror would end the ramp at once.
-* 5 um is 1.5 times the least that holds at slow
+* start hold. T ramps from 0 V on a weak fixed current, and READY, T
+* squared up by two inverters, releases OUT3 and the ring stop at once.
+* XPO let go slowly on the ramp itself, which left the comparator
+* about 0.1 us late on the first burst
 XPS T VSS VDET VOUT sg13_lv_pmos w=0.15u l=20u
 XNS T ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XCT T VSS cap_cmim w=5u l=5u
+XCT T VSS cap_cmim w=11u l=11u
+* threshold above mid-rail, a strong p-device
+XNTB TB T VSS VSS sg13_lv_nmos w=0.15u l=1u
+XPTB TB T VDET VOUT sg13_lv_pmos w=0.6u l=0.13u
+XNRD READY TB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XPRD READY TB VDET VOUT sg13_lv_pmos w=0.6u l=0.13u
 * wide, it must hold OUT3 against XN5 driven from a full OUT2
-XPO OUT3 T VDET VOUT sg13_lv_pmos w=4u l=0.13u
+XPO OUT3 READY VDET VOUT sg13_lv_pmos w=4u l=0.13u
 
 * output NOR, ENB and LOW hold DET low
 * pull-up on VDET, so DET cannot rise before OUT3 when EN rises
@@ -87,5 +92,17 @@ XNN2 DET LOW VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XNN3 DET OUT3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XNI DETB DET VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XPI DETB DET VOUT VOUT sg13_lv_pmos w=1u l=0.13u
+
+* ring stop, high above the lockout until READY, then as DET.
+* the ring waits through the start hold instead of pumping blind.
+* pull-up on VOUT, so STOP rises with EN
+XPQ1 STOP1 ENB VOUT VOUT sg13_lv_pmos w=1u l=0.13u
+XPQ2 STOP2 LOW STOP1 VOUT sg13_lv_pmos w=1u l=0.13u
+XPQ3 STOP OUT3 STOP2 VOUT sg13_lv_pmos w=1u l=0.13u
+XPQ4 STOP READY STOP2 VOUT sg13_lv_pmos w=1u l=0.13u
+XNQ1 STOP ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XNQ2 STOP LOW VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XNQ3 STOP OUT3 STOPN VSS sg13_lv_nmos w=0.5u l=0.13u
+XNQ4 STOPN READY VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 .ends detector

@@ -1,16 +1,17 @@
 .subckt hoswake VIN VOUT VSS VCTL EN VREF TRIP
 Xgate VIN VCTL VSS EN VSW ENB powergate
-Xring VSW VSS EN DET CK RUN TAP ring_osc
+Xring VSW VSS EN STOP CK RUN TAP ring_osc
 Xphase VSW VSS CK RUN P1 P2 TAP nonoverlap
 Xbuf1 VSW VSS ENB P1 PH1 taper
 Xbuf2 VSW VSS ENB P2 PH2 taper
-Xcore VIN VOUT VSS PH1 PH2 VREF EN ENB DET core
+Xcore VIN VOUT VSS PH1 PH2 VREF EN ENB DET STOP core
 Xshift VCTL VSS DET TRIP ls_det
 Xcap VOUT VSS outcap
 
 * wire loads, macro level
 Cvsw VSW VSS 30f
 Cdet DET VSS 10f
+Cstop STOP VSS 10f
 Cenb ENB VSS 15f
 Cen EN VSS 10f
 Cp1 P1 VSS 3f

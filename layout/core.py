@@ -42,7 +42,7 @@ for name in ("VSS", "VOUT"):
 
 # ports of the core, labelled on metal2 in the top cell
 ports = {name: pump_ports[name] for name in ("VIN", "VOUT", "VSS", "PH1", "PH2")}
-ports.update({name: sense_ports[name] for name in ("VREF", "EN", "ENB", "DET")})
+ports.update({name: sense_ports[name] for name in ("VREF", "EN", "ENB", "DET", "STOP")})
 for name, box in ports.items():
     top.shapes(metal2).insert(box)
     top.shapes(text).insert(db.DText(name, box.center().x, box.center().y))

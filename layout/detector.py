@@ -55,10 +55,10 @@ def draw(layout, cell):
 
     # lead capacitors, tap on both top plates
     cap_x, cap_y = 7.6, 33.6
-    pen.place("cmim", cap_x, cap_y, w="5.6u", l="5.6u")
-    pen.place("cmim", cap_x + 7.5, cap_y + 1.05, w="4u", l="4u")
-    pen.rect("tm1", cap_x + 2.4, 36.9, cap_x + 9.4, 38.54)
-    pen.rect("tm1", x_tap - 0.82, 36.9, x_tap + 0.82, exit_y)
+    pen.place("cmim", cap_x, cap_y, w="3.5u", l="3.5u")
+    pen.place("cmim", cap_x + 5.4, cap_y, w="5.9u", l="5.9u")
+    pen.rect("tm1", cap_x + 2.4, 34.5, cap_x + 6.4, 36.14)
+    pen.rect("tm1", x_tap - 0.82, 34.5, x_tap + 0.82, exit_y)
 
     # substrate strap, dummies and the feet of the divider and bias chain
     vss_y = 32.2
@@ -91,8 +91,8 @@ def draw(layout, cell):
     pen.via(0.45, vss_y, "m2", "m3")
     pen.rect("m2", 0.2, 27.0, edge_x - 1.0, 31.0)
     ports["VOUT"] = db.DBox(0.2, 27.0, 6.2, 31.0)
-    pen.rect("m5", cap_x - 0.6, 29.0, cap_x + 5.9, cap_y)
-    for x in (cap_x + 0.9, cap_x + 2.6, cap_x + 4.3):
+    pen.rect("m5", cap_x - 0.6, 29.0, cap_x + 4.1, cap_y)
+    for x in (cap_x + 0.9, cap_x + 2.6):
         pen.via(x, 29.6, "m2", "m5", 2, 2)
 
     # input pair, dummy abba dummy
@@ -410,7 +410,6 @@ def draw(layout, cell):
     # xpo in a tongue of the pbias well
     pen.rect("nwell", xpo.active.left - 0.31, xpo.active.bottom - 0.31, xpo.active.right + 0.31, 16.2)
     xpo_gate = pen.head(xpo, "bottom")
-    pen.rect("m1", xpo_gate.left, xpo_gate.bottom, xns.strips[1].right, xpo_gate.top)
     pen.via(xpo.strip_x(1), 12.3, "m1", "m3")
     pen.vertical("m3", xpo.strip_x(1), 12.3, rows[2][3])
     pen.extend(xpo, 0, 13.0)
@@ -419,12 +418,8 @@ def draw(layout, cell):
     pen.via(36.0, 12.9, "m2", "m3")
     pen.vertical("m3", 36.0, 12.9, row_y[2] + 0.5)
 
-    # xct over the pocket, bottom plate on the dummy load
-    pen.place("cmim", 34.9, 10.0, w="5u", l="5u")
-    pen.via(x_hold, 11.9, "m1", "tm1")
-    pen.rect("tm1", 39.0, 11.08, x_hold, 12.72)
-    pen.via(39.3, loads[5].active.top + 0.33, "m1", "m5")
-    pen.rect("m5", 39.0, loads[5].active.top + 0.15, 39.6, 9.5)
+    # t up to metal5
+    pen.via(x_hold, 11.9, "m1", "m5")
 
     # enb to xns and up to the divider switch
     x_riser = 44.1
@@ -464,6 +459,8 @@ def draw(layout, cell):
     pen.via(xps.strip_x(0), y_vdet, "m1", "m5")
     pen.horizontal("m5", y_vdet, xps.strip_x(0), x_hold)
     pen.vertical("m5", x_hold, 11.9, y_vdet)
+    pen.horizontal("m5", y_vdet, x_hold, 53.0)
+    pen.vertical("m5", 53.0, y_vdet, 36.0)
 
     # vdet to the nor pull-up
     x_nor = xpn1.strip_x(0)
@@ -473,6 +470,88 @@ def draw(layout, cell):
     pen.via(x_nor, 18.0, "m3", "m4")
     pen.horizontal("m4", 18.0, 52.0, x_nor)
     pen.via(52.0, 18.0, "m3", "m4")
+
+    # ready and ring stop under xct, each pair on one gate column
+    y_n, y_p, y_link, y_ready, y_stop, y_in = 33.1, 37.4, 35.0, 34.0, 36.0, 36.6
+    xntb = pen.mos("nmos", 0.15, 1, 54.6, y_n)
+    xptb = pen.mos("pmos", 0.6, 0.13, 55.335, y_p)
+    xnrd = pen.mos("nmos", 0.3, 0.13, 57.0, y_n)
+    xprd = pen.mos("pmos", 0.6, 0.13, 57.0, y_p)
+    xnq4, xnq3, xnq2, xnq1 = [pen.mos("nmos", 0.5, 0.13, 60.0 + 1.2 * i, y_n) for i in range(4)]
+    xpq4, xpq3, xpq2, xpq1 = [pen.mos("pmos", 1, 0.13, 60.0 + 1.2 * i, y_p) for i in range(4)]
+    gates = []
+    for low, high in ((xntb, xptb), (xnrd, xprd), (xnq4, xpq4), (xnq3, xpq3), (xnq2, xpq2), (xnq1, xpq1)):
+        bottom = pen.head(low, "top", shift=0.0 if low is xntb else -0.3)
+        top = pen.head(high, "bottom", shift=-0.3)
+        pen.vertical("m1", top.center().x, bottom.top, top.bottom, 0.2)
+        gates.append(top.center().x)
+    x_t, x_tb, x_ready, x_out3_in, _, x_enb_in = gates
+
+    # vss tap on the strap
+    stop_tap = pen.ptap(54.4, 31.9, 10.3, 0.6)
+    for dev, i in ((xntb, 0), (xnrd, 0), (xnq4, 0), (xnq2, 1), (xnq1, 0)):
+        pen.extend(dev, i, stop_tap.top)
+    for x in (55.0, 58.0, 62.0, 64.0):
+        pen.via(x, vss_y, "m1", "m2")
+
+    # series joins and the stop2 jumper
+    for a, b in ((xnq4, xnq3), (xnq3, xnq2)):
+        pen.rect("m1", a.strips[1].left, y_n + 0.05, b.strips[0].right, y_n + 0.25)
+    for a, b in ((xpq4, xpq3), (xpq3, xpq2), (xpq2, xpq1)):
+        pen.rect("m1", a.strips[1].left, y_p + 0.4, b.strips[0].right, y_p + 0.6)
+    for dev, i in ((xpq4, 0), (xpq3, 1), (xptb, 0), (xprd, 0)):
+        pen.extend(dev, i, y_p + 1.4)
+    pen.rect("m1", xpq4.strips[0].left, y_p + 1.2, xpq3.strips[1].right, y_p + 1.4)
+
+    # vdet and vout above the pmos row
+    pen.rect("m1", 51.8, y_p + 1.2, xprd.strips[0].right, y_p + 1.4)
+    pen.via(52.0, y_p + 1.3, "m1", "m3")
+    pen.vertical("m3", 52.0, y_vdet, y_p + 1.3)
+    pen.ntap(55.0, 39.2, 66.2, 39.8)
+    pen.extend(xpq1, 1, 39.5)
+    pen.rect("nwell", 54.69, 36.8, 66.51, 40.11)
+    pen.rect("psd", xptb.active.left - 0.18, y_p - 0.3, xpq1.active.right + 0.18, y_p + 1.3)
+    pen.via(65.9, 39.5, "m1", "m3")
+    pen.vertical("m3", 65.9, 28.0, 39.5)
+
+    # tb and ready
+    pen.extend(xntb, 1, y_link + 0.1)
+    pen.extend(xptb, 1, y_link - 0.1)
+    pen.rect("m1", xptb.strips[1].left, y_link - 0.1, x_tb + 0.1, y_link + 0.1)
+    pen.extend(xnrd, 1, y_link + 0.1)
+    pen.extend(xprd, 1, y_link - 0.1)
+    pen.rect("m1", xnrd.strips[1].left, y_link - 0.1, x_ready + 0.1, y_link + 0.1)
+
+    # ready down to xpo
+    x_down = 43.5
+    pen.via(xnrd.strip_x(1), y_ready, "m1", "m2")
+    pen.horizontal("m2", y_ready, x_down, xnrd.strip_x(1))
+    pen.via(x_down, y_ready, "m2", "m3")
+    pen.vertical("m3", x_down, y_ready, xpo_gate.center().y)
+    pen.horizontal("m3", xpo_gate.center().y, xpo.gate_x(), x_down)
+    pen.via(xpo.gate_x(), xpo_gate.center().y, "m1", "m3")
+
+    # stop
+    for dev, i in ((xpq4, 1), (xnq3, 1), (xnq1, 1)):
+        pen.extend(dev, i, y_stop)
+        pen.strip_via(dev, i, y_stop)
+    pen.horizontal("m2", y_stop, xpq4.strip_x(1), edge_x - 1.0)
+
+    # enb, out3 and low in, low straight up
+    pen.horizontal("m2", xpdiv_gate.center().y, x_riser, x_enb_in)
+    pen.via(x_enb_in, xpdiv_gate.center().y, "m1", "m2")
+    pen.vertical("m3", x_low, 18.6, y_in)
+    pen.via(x_low, y_in, "m1", "m3")
+    pen.vertical("m4", x_out3, 16.12, y_in)
+    pen.horizontal("m4", y_in, x_out3_in, x_out3)
+    pen.via(x_out3_in, y_in, "m1", "m4")
+
+    # xct over the stop gate, t from metal5
+    pen.place("cmim", 54.2, 32.4, w="11u", l="11u")
+    pen.via(59.0, vss_y, "m2", "m5")
+    pen.via(53.0, 36.0, "m1", "tm1")
+    pen.horizontal("m1", 36.0, 53.0, x_t, 0.2)
+    pen.rect("tm1", 52.18, 35.18, 55.0, 36.82)
 
     # signal ports
     ports["VREF"] = pen.rect("m2", x_vref - 1.0, 0.4, x_vref + 1.0, 2.4)
@@ -485,6 +564,7 @@ def draw(layout, cell):
     # origin at the lower left corner
     bbox = cell.dbbox()
     ports["EN"] = pen.rect("m2", edge_x - 2.0, en_y - 1.0, edge_x + 0.12, en_y + 1.0)
+    ports["STOP"] = pen.rect("m2", edge_x - 2.0, y_stop - 1.0, edge_x + 0.12, y_stop + 1.0)
     shift = db.DTrans(db.DVector(-bbox.left, -bbox.bottom))
     cell.transform(shift)
     return {name: box.transformed(shift) for name, box in ports.items()}

@@ -10,12 +10,13 @@ XR7 D6 D7 VSS rhigh w=0.5u l=200u
 XR8 D7 D8 VSS rhigh w=0.5u l=200u
 XR9 D8 D9 VSS rhigh w=0.5u l=200u
 XR10 D9 DTOP VSS rhigh w=0.5u l=200u
-* switch at the top, so the divider rests at 0 V in power-down and the tap
-* starts under the reference. wide, its on-resistance moves the level by under 1 mV
+* switch at the top, so the divider rests at 0 V in power-down.
+* wide, its on-resistance moves the level by under 1 mV
 XPDIV DTOP ENB VOUT VOUT sg13_lv_pmos w=4u l=0.13u
 
 * lead across the upper leg, about balanced against the tap load at tt.
-* split so that the step of DTOP lands the tap under its ratio when EN rises
+* split so that the tap settles within 1 % of its ratio 0.5 us after EN
+* rises, before READY
 XCLEAD TAP DTOP cap_cmim w=5.9u l=5.9u
 XCLEADV TAP VOUT cap_cmim w=3.5u l=3.5u
 
@@ -70,8 +71,9 @@ XND LOWS LOWS VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 * start hold. T ramps from 0 V on a weak fixed current, and READY, T
 * squared up by two inverters, releases OUT3 and the ring stop at once.
 * XPO let go slowly on the ramp itself, which left the comparator
-* about 0.1 us late on the first burst
-XPS T VSS VDET VOUT sg13_lv_pmos w=0.15u l=20u
+* about 0.1 us late on the first burst.
+* fed from the EN rail, so the ramp keeps its pace while VOUT starts from 0 V
+XPS T VSS EN EN sg13_lv_pmos w=0.15u l=40u
 XNS T ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XCT T VSS cap_cmim w=11u l=11u
 * threshold above mid-rail, a strong p-device

@@ -443,24 +443,33 @@ def draw(layout, cell):
     pen.horizontal("m4", xpv_gate.center().y, xpv.gate_x(), x_riser)
     pen.via(x_riser, xpv_gate.center().y, "m3", "m4")
 
-    # xps along the top of the mirror well, gate to the vss column
-    xps = pen.mos("pmos", 0.15, 20, 2.6, 23.75)
-    # pads on both strips, which alone are below the minimum metal1 area
-    for strip in xps.strips:
-        pen.rect("m1", strip.center().x - 0.15, strip.bottom, strip.center().x + 0.15, strip.top + 0.2)
-    pen.strip_via(xps, 1, y_vdet)
-    pen.horizontal("m2", y_vdet, xps.strip_x(1), rows[0][0].strip_x(0))
-    xps_gate = pen.head(xps, "bottom", shift=-9.5)
-    pen.horizontal("m1", xps_gate.center().y, 0.45, xps_gate.center().x)
-    pen.via(0.45, xps_gate.center().y, "m1", "m3")
-    pen.rect("nwell", xps.active.left - 0.31, xpv.active.bottom - 0.31, 29.2, 26.2)
+    # vdet from xpv, xpv in the mirror well
+    pen.horizontal("m2", y_vdet, xpv.strip_x(1), rows[0][0].strip_x(0))
+    pen.rect("nwell", 2.29, xpv.active.bottom - 0.31, 29.2, 26.2)
 
     # t over the mirror block in metal5
-    pen.via(xps.strip_x(0), y_vdet, "m1", "m5")
-    pen.horizontal("m5", y_vdet, xps.strip_x(0), x_hold)
     pen.vertical("m5", x_hold, 11.9, y_vdet)
     pen.horizontal("m5", y_vdet, x_hold, 53.0)
     pen.vertical("m5", 53.0, y_vdet, 36.0)
+
+    # xps under the vout bus in its own en well, drain below the t column
+    # the well edge at 28.04 keeps the kit's 1.8 um between wells on different nets to the mirror well.
+    xps = pen.mos("pmos", 0.15, 40, 12.41, 29.55)
+    xps_tie = pen.ntap(xps.active.left, 28.35, xps.active.right, 28.95)
+    pen.rect("nwell", xps.active.left - 0.31, 28.04, xps.active.right + 0.31, xps.active.top + 0.31)
+    x_source = xps.strip_x(0)
+    pen.rect("m1", x_source - 0.15, xps_tie.top - 0.1, x_source + 0.15, xps.strips[0].top)
+    pen.horizontal("m1", 28.65, xps_tie.right, x_en, 0.3)
+    pen.via(x_en, 28.65, "m1", "m3")
+
+    # drain to t between the vout bus and the vss strap
+    pen.vertical("m1", xps.strip_x(1), xps.strips[1].bottom, 31.45, 0.3)
+    pen.via(xps.strip_x(1), 31.45, "m1", "m5")
+
+    # gate to the vss strap
+    xps_gate = pen.head(xps, "top")
+    pen.vertical("m1", xps.gate_x(), xps_gate.center().y, vss_y, 0.2)
+    pen.via(xps.gate_x(), vss_y, "m1", "m2")
 
     # vdet to the nor pull-up
     x_nor = xpn1.strip_x(0)

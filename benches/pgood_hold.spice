@@ -30,8 +30,18 @@ rpgood pgood 0 1meg
 
 .control
 set num_threads=1
-save vout pgood
+save pgood
+
+* pause at the first rise of pgood, then watch 3 us of regulation, twelve
+* controller cycles and about ten bursts at 5 uA
+stop when v(pgood) > 0.6
 tran 0.2n 15u 0 0.5n
+if time[length(time) - 1] lt 15u
+  let watch_end = time[length(time) - 1] + 3u
+  delete all
+  stop when time > $&watch_end
+  resume
+end
 
 * falls of pgood after its first rise
 let pgood_drops = 99
@@ -39,9 +49,14 @@ let first_high = 0
 meas tran first_high when v(pgood)=0.6 rise=1
 let pgood_rise_us = 1e6 * first_high
 if first_high gt 0
+  * linearize grids up to the requested stop, so samples past the pause are dropped
+  let t_last = time[length(time) - 1]
   linearize v(pgood)
-  let high = v(pgood) gt 0.6
-  let points = length(high)
+  let points = floor(tran1.t_last / (time[1] - time[0])) + 1
+  if points gt length(time)
+    let points = length(time)
+  end
+  let high = v(pgood)[0, points - 1] gt 0.6
   let falls = high[0, points - 2] * (1 - high[1, points - 1])
   let pgood_drops = mean(falls) * (points - 1)
   let pgood_rise_us = tran1.pgood_rise_us

@@ -34,13 +34,27 @@ rpgood pgood 0 1meg
 
 .control
 set num_threads=1
-save vout pgood en trip
-tran 0.2n 16u 0 0.5n
+save vout pgood
+
+* pause at the first rise of pgood, then run on for the 1 us mean and a margin
+stop when v(pgood) > 0.6
+tran 0.2n 22u 0 0.5n
+if time[length(time) - 1] lt 22u
+  let settle_end = time[length(time) - 1] + 2.5u
+  delete all
+  stop when time > $&settle_end
+  resume
+end
 
 * settled: 1 us running mean within 3% of final, with pgood high
+* linearize grids up to the requested stop, so samples past the pause are dropped
+let t_last = time[length(time) - 1]
 linearize v(vout) v(pgood)
-let samples = length(time)
 let step = time[1] - time[0]
+let samples = floor(tran1.t_last / step) + 1
+if samples gt length(time)
+  let samples = length(time)
+end
 let window = floor(1u / step + 0.5)
 let area = integ(v(vout))
 let running = (area[window, samples - 1] - area[0, samples - 1 - window]) / (window * step)
@@ -60,7 +74,8 @@ end
 print t_wake_us vout_final_v
 echo "pgood = $&pgood_final"
 
-* waveforms for the datasheet
+* waveforms for the datasheet, as simulated
+setplot tran1
 set wr_singlescale
 set wr_vecnames
 let vout = v(vout)

@@ -2,10 +2,10 @@ hoswake enable on a charged output, above and below the detector's lockout
 .include ip/core.spice
 .include ip/hoswake.spice
 
-* charged=1: EN low for 2 us in regulation at 5 uA, then EN high at {iload}
+* charged=1: regulating at 5 uA, EN low for 2 us, then high at {iload}
 * charged=0: EN rises on an output left at 0.55 V, at {iload}
 .param charged=1
-.param t_low={0.05u + 0.45u * charged} t_high={0.1u + 2.4u * charged}
+.param t_low={0.05u + 1.95u * charged} t_high={0.1u + 3.9u * charged}
 * 3 us past EN, by when the first burst after the hold has ended
 .csparam t_rise={t_high} t_end={t_high + 3u}
 
@@ -13,7 +13,7 @@ hoswake enable on a charged output, above and below the detector's lockout
 vsupply vin_src 0 {vdd}
 rsupply vin_src vin 10
 vctlsrc vctl 0 {vctl}
-venable en_src 0 pwl(0 {vctl * charged} {t_low} {vctl * charged} {t_low + 1n} 0
+venable en_src 0 pwl(0 0 10n 0 11n {vctl * charged} {t_low} {vctl * charged} {t_low + 1n} 0
 + {t_high} 0 {t_high + 1n} {vctl})
 renable en_src en 1k
 vrefsrc vref_src 0 0.3

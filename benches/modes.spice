@@ -9,7 +9,8 @@ hoswake mode changes: EN dropped within a burst, then VIN ramped with EN high
 vsupply vin_src 0 pwl(0 {vdd*(1-ramp)} 10u {vdd})
 rsupply vin_src vin 10
 vctlsrc vctl 0 {vctl}
-venable en_src 0 pwl(0 {vctl} {fall} {vctl} {fall+1n} 0 {fall+5u} 0 {fall+5u+1n} {vctl})
+venable en_src 0 pwl(0 {vctl*ramp} 10n {vctl*ramp} 11n {vctl} {fall} {vctl} {fall+1n} 0
++ {fall+5u} 0 {fall+5u+1n} {vctl})
 renable en_src en 1k
 vrefsrc vref_src 0 0.3
 rref vref_src vref 50k
@@ -23,18 +24,18 @@ bload vout 0 i={iload}*min(1, max(v(vout), 0)/0.1)
 
 .control
 set num_threads=1
-save vout en xdut.det xdut.ph1 xdut.ph2
+save vout xdut.stop xdut.ph1 xdut.ph2
 
 * find the first burst after the start
-tran 0.2n 1.5u 0 0.5n
-meas tran burst_start when v(xdut.det)=0.5 fall=1 td=0.3u
-meas tran burst_end when v(xdut.det)=0.5 rise=1 td=$&burst_start
+tran 0.2n 3u 0 0.5n
+meas tran burst_start when v(xdut.stop)=0.5 fall=1 td=1.5u
+meas tran burst_end when v(xdut.stop)=0.5 rise=1 td=$&burst_start
 let burst_ns = 1e9 * (burst_end - burst_start)
 print burst_ns
 let fall = (burst_start + burst_end) / 2
 let rise = fall + 5u
 let settled = fall + 100n
-let stop = rise + 8u
+let stop = rise + 6u
 set fall = $&fall
 set rise = $&rise
 set settled = $&settled
@@ -44,7 +45,7 @@ set stop = $&stop
 alterparam fall = $fall
 reset
 tran 0.2n $stop 0 0.5n
-meas tran det_at_fall_v find v(xdut.det) at=$fall
+meas tran stop_at_fall_v find v(xdut.stop) at=$fall
 meas tran vout_at_rise_v find v(vout) at=$rise
 meas tran ph1_max max v(xdut.ph1) from=$settled to=$rise
 meas tran ph2_max max v(xdut.ph2) from=$settled to=$rise
@@ -52,7 +53,7 @@ let plates_off_v = ph1_max
 if ph2_max gt ph1_max
   let plates_off_v = ph2_max
 end
-print det_at_fall_v vout_at_rise_v plates_off_v
+print stop_at_fall_v vout_at_rise_v plates_off_v
 
 * re-wake: 1 us running mean within 3% of a regulated final value
 linearize v(vout)
@@ -77,9 +78,24 @@ print rewake_us rewake_final_v
 alterparam ramp = 1
 alterparam fall = 1
 reset
+
+* pause once the output nears its level, then average the microsecond that
+* ends 1.5 us later, and never before 11 us
+stop when v(vout) > 0.97
 tran 0.2n 20u 0 0.5n
-meas tran ramp_low_v min v(vout) from=10u to=20u
-meas tran ramp_vout_v avg v(vout) from=19u to=20u
+let ramp_end = 20u
+if time[length(time) - 1] lt 20u
+  let ramp_end = time[length(time) - 1] + 1.5u
+  if ramp_end lt 11u
+    let ramp_end = 11u
+  end
+  delete all
+  stop when time > $&ramp_end
+  resume
+end
+let ramp_from = ramp_end - 1u
+meas tran ramp_low_v min v(vout) from=10u to=$&ramp_end
+meas tran ramp_vout_v avg v(vout) from=$&ramp_from to=$&ramp_end
 print ramp_low_v ramp_vout_v
 .endc
 .end

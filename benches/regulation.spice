@@ -8,7 +8,7 @@ rsupply vin_src vin_r 10
 vsense vin_r vin 0
 vctlsrc vctl_src 0 {vctl}
 vctlsense vctl_src vctl 0
-venable en_src 0 {vctl}
+venable en_src 0 pwl(0 0 10n 0 11n {vctl})
 renable en_src en 1k
 vrefsrc vref_src 0 0.3
 rref vref_src vref 50k
@@ -24,25 +24,25 @@ ctrip trip 0 20f
 
 .control
 set num_threads=1
-save vout vin trip xdut.det vsense#branch vctlsense#branch vloadsense#branch
-tran 0.2n 15u 0 0.5n
+save vout vin xdut.stop vsense#branch vctlsense#branch vloadsense#branch
+tran 0.2n 13u 0 0.5n
 
-meas tran vout_mean_v avg v(vout) from=5u to=15u
-meas tran vout_max max v(vout) from=5u to=15u
-meas tran vout_min min v(vout) from=5u to=15u
-meas tran iin_avg avg i(vsense) from=5u to=15u
-meas tran ictl_avg avg i(vctlsense) from=5u to=15u
+meas tran vout_mean_v avg v(vout) from=3u to=13u
+meas tran vout_max max v(vout) from=3u to=13u
+meas tran vout_min min v(vout) from=3u to=13u
+meas tran iin_avg avg i(vsense) from=3u to=13u
+meas tran ictl_avg avg i(vctlsense) from=3u to=13u
 let ripple_mv = 1000 * (vout_max - vout_min)
 let iin_ua = 1e6 * iin_avg
 let ictl_ua = 1e6 * ictl_avg
 
 print vout_mean_v ripple_mv iin_ua ictl_ua
 
-* bursts: rising edges of DET in the window, counted on a uniform grid
-linearize v(xdut.det)
-let stop_level = v(xdut.det) gt 0.5
+* bursts: rising edges of STOP in the window, counted on a uniform grid
+linearize v(xdut.stop)
+let stop_level = v(xdut.stop) gt 0.5
 let samples = length(stop_level)
-let first = floor(samples / 3)
+let first = floor(3u / (time[1] - time[0]))
 let now = stop_level[first + 1, samples - 1]
 let before = stop_level[first, samples - 2]
 let bursts = mean(now gt before) * length(now)

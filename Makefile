@@ -52,12 +52,9 @@ crossings: build
 	  --corner $(CROSSINGS) -j 8 --out build/crossings
 
 # input droop with 1 nF at VIN behind 1 and 10 kOhm, outside CI
-# imean is each corner's mean input current from a run behind 10 Ohm
 input-capacitor: build
-	signoff sim datasheet/hoswake.toml input_capacitor --corner fast --at vdd=0.9 --at iload=5u \
-	  --at rsource=1k,10k --at cinput=1n --at imean=19.8u -j 2 --out build/input_capacitor/fast
-	signoff sim datasheet/hoswake.toml input_capacitor --corner slow --at vdd=0.9 --at iload=5u \
-	  --at rsource=1k,10k --at cinput=1n --at imean=15.7u -j 2 --out build/input_capacitor/slow
+	signoff sim datasheet/hoswake.toml input_capacitor --corner fast,slow --at vdd=0.9 --at iload=5u \
+	  --at rsource=1k,10k --at cinput=1n -j 4 --out build/input_capacitor
 
 # typical curves of the datasheet from the benches and the model, outside CI
 plots: build

@@ -2,13 +2,12 @@ hoswake input droop behind a harvester impedance
 .include ip/core.spice
 .include ip/hoswake.spice
 
-.param rsource=10k cinput=1n imean=19.8u
+.param rsource=10k cinput=1n imean=0
+.csparam source_ohm={rsource}
 
 * harvester and input capacitor
 * the open-circuit voltage is vdd plus imean times rsource, so that VIN rests
-* at vdd and not up to 0.25 V below it. imean is the iin_ua of a run with
-* rsource=10 at the same corner and load, given with --at (default: fast,
-* 0.9 V, 5 uA).
+* at vdd and not up to 0.25 V below it. imean is measured first, behind 10 Ohm
 vharvester vin_src 0 {vdd + imean * rsource}
 rharvester vin_src vin_r {rsource}
 vsense vin_r vin_cap 0
@@ -17,7 +16,7 @@ cinput vin_cap 0 {cinput}
 vpin vin_cap vin 0
 
 vctlsrc vctl 0 {vctl}
-venable en_src 0 {vctl}
+venable en_src 0 pwl(0 0 10n 0 11n {vctl})
 renable en_src en 1k
 vrefsrc vref_src 0 0.3
 rref vref_src vref 50k
@@ -31,14 +30,27 @@ ctrip trip 0 20f
 
 .control
 set num_threads=1
-save vout vin xdut.det vsense#branch vpin#branch
+save vout vin xdut.stop vsense#branch vpin#branch
+
+* mean input current behind 10 Ohm
+alterparam rsource = 10
+reset
 tran 0.2n 15u 0 0.5n
+meas tran imean_a avg i(vsense) from=5u to=15u
+let imean_ua = 1e6 * imean_a
+print imean_ua
+
+alterparam imean = $&imean_a
+alterparam rsource = $&source_ohm
+reset
+tran 0.2n 15u 0 0.5n
+set mainplot = $curplot
 
 * last 10 us on a uniform grid
-linearize v(xdut.det) v(vin) v(vout) i(vsense) i(vpin)
+linearize v(xdut.stop) v(vin) v(vout) i(vsense) i(vpin)
 let points = length(time)
 let first = floor(points / 3)
-let high = v(xdut.det)[first, points - 1] gt 0.5
+let high = v(xdut.stop)[first, points - 1] gt 0.5
 let vin = v(vin)[first + 1, points - 1]
 let isource = i(vsense)[first + 1, points - 1]
 let ipin = i(vpin)[first + 1, points - 1]
@@ -51,9 +63,9 @@ let isource_peak_ma = 1e3 * vecmax(isource)
 let ipin_peak_ma = 1e3 * vecmax(ipin)
 print vout_mean_v iin_ua isource_peak_ma ipin_peak_ma
 
-* number the bursts by the fall of DET that starts each
+* number the bursts by the fall of STOP that starts each
 * a burst runs until the next fall, and one that is cut by the window's
-* start (label 0) or end (DET still low) is dropped
+* start (label 0) or end (STOP still low) is dropped
 let falls = high[0, samples - 1] gt high[1, samples]
 let label = floor(avg(falls) * (vector(samples) + 1) + 0.5)
 let count = vecmax(label)
@@ -83,14 +95,14 @@ if bursts gt 0
   print vin_droop_mv vin_rest_min_v vin_rest_max_v burst_charge_pc
 end
 
-setplot tran1
+setplot $mainplot
 set wr_singlescale
 set wr_vecnames
 let vin = v(vin)
 let vout = v(vout)
-let det = v(xdut.det)
+let stop = v(xdut.stop)
 let isource = i(vsense)
 let ipin = i(vpin)
-wrdata input_capacitor.txt vin vout det isource ipin
+wrdata input_capacitor.txt vin vout stop isource ipin
 .endc
 .end

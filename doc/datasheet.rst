@@ -81,9 +81,12 @@ macro's EN), ``trip`` (the macro's TRIP) and ``pgood``.
 Absolute maximum ratings
 ------------------------
 
-Every transistor of the macro is a thin-oxide sg13_lv device, rated by the
-kit for 1.2 V plus 10 % (1.32 V) across its gate oxide. The limits below keep
-the pins inside that rating. They were not run beyond the operating ranges.
+Every transistor of the macro is a thin-oxide sg13_lv device. The kit's
+model cards for the lv devices set a safe-operating limit of 1.6 V on VGS,
+VGD, VGB, VDS, VDB and VSB (VGS_MAX to VSB_MAX). The design holds itself to
+a tighter limit of 1.32 V (the nominal 1.2 V plus 10 %) across every gate
+oxide, and the limits below keep the pins inside it. They were not run beyond
+the operating ranges.
 
 .. list-table::
    :header-rows: 1
@@ -102,12 +105,12 @@ the pins inside that rating. They were not run beyond the operating ranges.
      - 0
      - 1.32
      - V
-     - thin-oxide rating
+     - the design's oxide limit
    * - VOUT to VSS, forced
      - 0
      - 1.32
      - V
-     - thin-oxide rating of the detector and the load
+     - the design's oxide limit in the detector and the load
    * - EN to VSS
      - 0
      - VCTL
@@ -124,7 +127,7 @@ the pins inside that rating. They were not run beyond the operating ranges.
      - C
      - range of the proof
 
-Inside the doubler the rating is not held everywhere. The design notes
+Inside the doubler the 1.32 V limit is not held everywhere. The design notes
 (section Start-up oxide stress) show that the first plate edge after a rest,
 at each burst start and at each enable with a charged output, takes the
 opposite charge switch to 1.40 V from gate to bulk at tt and 1.50 V at fast,

@@ -14,8 +14,16 @@ import fit
 VIN_ENDS = {"LO": 0.65, "HI": 0.9}
 CELLS = ("powergate", "ring_osc", "nonoverlap", "taper", "core", "ls_det", "outcap")
 STOP = 16e-6
+WAKE_TAIL = 2.5e-6
 T_ENABLE = 100.5e-9
 WORKERS = 2
+
+# enable deck at 0.9 V and no load, each case named by where EN finds the
+# output against the lockout
+ENABLE_VDD = 0.9
+ENABLE_ILOAD = 0.0
+ENABLE_CASES = {"above": 1, "below": 0}
+PEAK_WINDOW = 3e-6
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -39,10 +47,17 @@ print cout_pf
 .end
 """
 
+# the run ends 2.5 us after PGOOD rises, where the wake-up is decided, rather
+# than at the stop. the first breakpoint must be deleted or it ends the resume
 WAKE_CONTROL = """.control
 set num_threads=1
 save vout pgood
+stop when v(pgood) > 0.6
 tran 0.2n {stop} 0 0.5n
+let t_end = time[length(time) - 1] + {tail}
+delete all
+stop when time > $&t_end
+resume
 wrdata circuit.txt v(vout) v(pgood)
 .endc
 .end
@@ -53,11 +68,17 @@ class Failure(Exception):
     pass
 
 
-def header(vdd):
-    text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    text, count = re.subn(r"^\.param vdd=\S+$", f".param vdd={vdd}", text, flags=re.M)
+def set_param(text, name, value, where):
+    text, count = re.subn(rf"^\.param {name}=\S+$", f".param {name}={value}", text, flags=re.M)
     if count != 1:
-        raise Failure("the header sets no single .param vdd")
+        raise Failure(f"{where} sets no single .param {name}")
+    return text
+
+
+def header(settings):
+    text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    for name, value in settings.items():
+        text = set_param(text, name, value, "the header")
     return text
 
 
@@ -89,13 +110,13 @@ def body(deck):
     return flatten_probes(text) if extracted() else text
 
 
-def simulate(name, vdd, text, title):
+def simulate(name, settings, text, title):
     folder = Path(os.environ["SIGNOFF_DIR"]) / name
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
     (folder / ".spiceinit").write_text(SPICEINIT.format(kit=kit))
-    deck = f"{title}\n{header(vdd)}.include {os.environ['SIGNOFF_NETLIST']}\n{text}"
+    deck = f"{title}\n{header(settings)}.include {os.environ['SIGNOFF_NETLIST']}\n{text}"
     (folder / "run.sp").write_text(deck)
     with open(folder / "run.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
@@ -119,21 +140,29 @@ def bench(name):
     return (ROOT / "benches" / f"{name}.spice").read_text()
 
 
-def block_runs(vdd):
-    runs = {}
-    for end, vin in VIN_ENDS.items():
-        runs[f"ring_{end}"] = (vin, body(bench("ring")), "model ring")
-        runs[f"pump_{end}"] = (vin, body(bench("pump")), "model pump")
-    runs["detector"] = (vdd, body(bench("detector")), "model detector")
-    runs["detector_start"] = (vdd, body(bench("detector_start")), "model detector start")
-    runs["capacitor"] = (vdd, CAPACITOR_DECK, "model output capacitor")
-    return runs
-
-
 def wake_run(vdd):
     # the wakeup bench's circuit with a control block that writes the record
     circuit = body(bench("wakeup").split(".control")[0])
-    return vdd, circuit + WAKE_CONTROL.format(stop=STOP), "model transistor wake-up"
+    control = WAKE_CONTROL.format(stop=STOP, tail=f"{WAKE_TAIL:g}")
+    return {"vdd": vdd}, circuit + control, "model transistor wake-up"
+
+
+def block_runs(vdd):
+    # longest first, as the pool starts them in this order
+    runs = {}
+    pump = set_param(body(bench("pump")), "fromempty", 0, "the pump deck")
+    for end, vin in VIN_ENDS.items():
+        runs[f"pump_{end}"] = ({"vdd": vin}, pump, "model pump")
+    for case, charged in ENABLE_CASES.items():
+        runs[f"enable_{case}"] = ({"vdd": ENABLE_VDD, "iload": ENABLE_ILOAD},
+                                  set_param(body(bench("enable")), "charged", charged, "the enable deck"),
+                                  "model enable")
+    for end, vin in VIN_ENDS.items():
+        runs[f"ring_{end}"] = ({"vdd": vin}, body(bench("ring")), "model ring")
+    runs["detector"] = ({"vdd": vdd}, body(bench("detector")), "model detector")
+    runs["detector_start"] = ({"vdd": vdd}, body(bench("detector_start")), "model detector start")
+    runs["capacitor"] = ({"vdd": vdd}, CAPACITOR_DECK, "model output capacitor")
+    return runs
 
 
 def parameters(results):
@@ -147,7 +176,8 @@ def parameters(results):
               "V_HYST": need(detector, "hysteresis_mv", "detector") * 1e-3,
               "DELAY_RISE": need(detector, "delay_ns", "detector") * 1e-9,
               "DELAY_FALL": need(detector, "delay_down_ns", "detector") * 1e-9,
-              "T_START": need(results["detector_start"], "det_start_ns", "detector start") * 1e-9}
+              "T_START": need(results["detector_start"], "det_start_ns", "detector start") * 1e-9,
+              "T_HOLD": need(results["detector_start"], "stop_hold_ns", "detector start") * 1e-9}
 
     for end in VIN_ENDS:
         ring = results[f"ring_{end}"]
@@ -162,30 +192,40 @@ def parameters(results):
         values[f"VOC_{end}"] = knee.voc
         values[f"ROUT_{end}"] = knee.rout
         values.update({f"{name}_{end}": value for name, value in shared.items()})
-    values["V_LOCKOUT"] = 0.65
+    values["V_LOCKOUT"] = need(detector, "lockout_v", "detector")
     values["C_OUT"] = need(results["capacitor"], "cout_pf", "capacitor") * 1e-12
     return values, fits
 
 
-def run_model(values, vdd, iload):
+def enable_rise(charged):
+    # t_high of the enable deck
+    return 0.1e-6 + 2.4e-6 * charged
+
+
+def model_folder(values):
     folder = Path(os.environ["SIGNOFF_DIR"]) / "model"
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     (folder / "hoswake_params.svh").write_text(fit.params_include(values))
-    sources = [ROOT / "model/hoswake.sv", ROOT / "model/hoswake_harness.sv", ROOT / "model/wakeup_tb.sv",
-               ROOT / "rtl/pgood_ctrl.sv"]
-    compile_ = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(folder), "-o",
-                               str(folder / "wakeup.vvp"), *map(str, sources)],
-                              capture_output=True, text=True)
-    (folder / "compile.log").write_text(compile_.stdout + compile_.stderr)
-    if compile_.returncode != 0:
-        raise Failure(f"iverilog failed, see {folder / 'compile.log'}")
-    record = folder / "wake.txt"
-    run = subprocess.run(["vvp", "-n", str(folder / "wakeup.vvp"), f"+vin={vdd}", f"+iload={iload}",
-                          f"+stop={STOP}", f"+out={record}"], capture_output=True, text=True)
-    (folder / "run.log").write_text(run.stdout + run.stderr)
+    return folder
+
+
+def run_model(folder, testbench, name, *plusargs):
+    sources = [ROOT / "model/hoswake.sv", ROOT / "model/hoswake_harness.sv",
+               ROOT / f"model/{testbench}.sv", ROOT / "rtl/pgood_ctrl.sv"]
+    image = folder / f"{testbench}.vvp"
+    if not image.exists():
+        compile_ = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(folder), "-o", str(image),
+                                   *map(str, sources)], capture_output=True, text=True)
+        (folder / f"{testbench}.log").write_text(compile_.stdout + compile_.stderr)
+        if compile_.returncode != 0:
+            raise Failure(f"iverilog failed, see {folder / f'{testbench}.log'}")
+    record = folder / f"{name}.txt"
+    run = subprocess.run(["vvp", "-n", str(image), *plusargs, f"+out={record}"],
+                         capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
-        raise Failure(f"the model run failed, see {folder / 'run.log'}")
+        raise Failure(f"the model run failed, see {folder / f'{name}.log'}")
     return fit.read_wake(record)
 
 
@@ -233,14 +273,28 @@ def main():
     print(f"pump_error_pct = {fit.worst(errors):.4g}")
 
     # both wake-ups by one definition
+    folder = model_folder(values)
     circuit = fit.wake_time(*circuit_record(done["wakeup"][0]), T_ENABLE)
-    model = fit.wake_time(*run_model(values, vdd, iload), T_ENABLE)
+    model = fit.wake_time(*run_model(folder, "wakeup_tb", "wake", f"+vin={vdd}", f"+iload={iload}",
+                                     f"+stop={STOP}"), T_ENABLE)
     if circuit is None or model is None:
         raise Failure(f"a wake-up did not settle by {STOP * 1e6:g} us: "
                       f"circuit {circuit}, model {model}")
     print(f"t_wake_us = {1e6 * circuit:.4g}")
     print(f"model_t_wake_us = {1e6 * model:.4g}")
     print(f"wakeup_error_pct = {fit.error_pct(model, circuit):.4g}")
+
+    # peak after EN on a charged output, over the deck's window
+    differences = []
+    for case, charged in ENABLE_CASES.items():
+        circuit = need(results[f"enable_{case}"], "vout_peak_enable_v", "enable")
+        t, vout, _ = run_model(folder, "enable_tb", f"enable_{case}", f"+charged={charged}",
+                               f"+vin={ENABLE_VDD}", f"+iload={ENABLE_ILOAD}")
+        model = fit.peak(t, vout, enable_rise(charged), enable_rise(charged) + PEAK_WINDOW)
+        differences.append(1e3 * abs(model - circuit))
+        print(f"peak_enable_circuit_{case}_v = {circuit:.5g}")
+        print(f"peak_enable_model_{case}_v = {model:.5g}")
+    print(f"peak_error_mv = {fit.worst(differences):.4g}")
 
 
 if __name__ == "__main__":

@@ -28,6 +28,9 @@ xcore vin vout 0 ph1 ph2 vref detoff deton det detstop core
 * output: free on the output capacitor first, then held, then open without
 * the capacitor for the unloaded level
 .param holding=0 vheld=0 unloaded=0
+* fromempty=0 leaves out the start from an empty output
+.param fromempty=1
+.csparam fromempty={fromempty}
 xcap vcap 0 outcap
 rcap vout vcap {1m + unloaded * 1e12}
 vhold hold 0 {vheld}
@@ -57,7 +60,7 @@ let open_level = 0
 
 * pass 0 starts from an empty output, passes 1 to 3 hold it and pass 4
 * leaves it open without its capacitor
-let pass = 0
+let pass = 1 - fromempty
 while pass lt 5
   if pass eq 4
     alterparam holding = 0

@@ -21,6 +21,7 @@ PARAMETERS = (
     "DELAY_RISE_LO", "DELAY_RISE_HI",
     "DELAY_FALL_LO", "DELAY_FALL_HI",
     "T_START_LO", "T_START_HI",
+    "T_HOLD_LO", "T_HOLD_HI",
     "V_LOCKOUT",
     "C_OUT",
 )
@@ -88,18 +89,7 @@ def wake_time(t, vout, pgood, t_enable, step=None):
     within 3 % of the last such mean and pgood is above 0.5 (volts or logic
     level). The wake-up ends with the last unsettled moment.
     """
-    t = np.asarray(t, dtype=float)
-    vout = np.asarray(vout, dtype=float)
-    pgood = np.asarray(pgood, dtype=float)
-    if t.ndim != 1 or vout.shape != t.shape or pgood.shape != t.shape:
-        raise ValueError(f"record columns differ in length: {t.size}, {vout.size}, {pgood.size}")
-    if t.size < 2:
-        raise ValueError("record holds fewer than two samples")
-    for name, column in (("time", t), ("vout", vout), ("pgood", pgood)):
-        if not np.all(np.isfinite(column)):
-            raise ValueError(f"{name} is not finite in the record")
-    if np.any(np.diff(t) <= 0):
-        raise ValueError("time does not increase through the record")
+    t, vout, pgood = _columns(time=t, vout=vout, pgood=pgood)
     t_enable = _number(t_enable, "t_enable")
 
     span = t[-1] - t[0]
@@ -133,8 +123,42 @@ def wake_time(t, vout, pgood, t_enable, step=None):
     return float(end - t_enable)
 
 
+def peak(t, v, start, stop):
+    """Highest v from start to stop (s), the window's ends interpolated."""
+    t, v = _columns(time=t, value=v)
+    start = _number(start, "start")
+    stop = _number(stop, "stop")
+    if not t[0] <= start < stop <= t[-1]:
+        raise ValueError(f"window {start:g} to {stop:g} s is not inside the record, "
+                         f"{t[0]:g} to {t[-1]:g} s")
+    inside = v[(t > start) & (t < stop)]
+    return float(max(np.interp([start, stop], t, v).max(), inside.max(initial=-np.inf)))
+
+
+def _columns(**columns):
+    # time first, then the columns sampled at those times
+    arrays = {}
+    for name, column in columns.items():
+        try:
+            arrays[name] = np.asarray(column, dtype=float)
+        except (TypeError, ValueError):
+            raise ValueError(f"{name} is not numeric in the record") from None
+    t, *rest = arrays.values()
+    if t.ndim != 1 or any(column.shape != t.shape for column in rest):
+        raise ValueError("record columns differ in length: "
+                         + ", ".join(str(column.size) for column in arrays.values()))
+    if t.size < 2:
+        raise ValueError("record holds fewer than two samples")
+    for name, column in arrays.items():
+        if not np.all(np.isfinite(column)):
+            raise ValueError(f"{name} is not finite in the record")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time does not increase through the record")
+    return list(arrays.values())
+
+
 def read_wake(path):
-    """Time, VOUT and PGOOD columns of a wake.txt record, as arrays."""
+    """Time, VOUT and PGOOD (EN in an enable record) columns of a model record, as arrays."""
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()

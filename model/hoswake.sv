@@ -6,27 +6,29 @@ module hoswake #(
     parameter real F_OSC_HI = 78554890,
 
     // doubler
-    parameter real ISAT_LO = 3.319879e-05,
-    parameter real ISAT_HI = 0.0001252098,
-    parameter real VOC_LO = 1.124368,
-    parameter real VOC_HI = 1.545429,
-    parameter real ROUT_LO = 5810.35986541,
-    parameter real ROUT_HI = 4803.34469679,
+    parameter real ISAT_LO = 3.306555e-05,
+    parameter real ISAT_HI = 0.00012447575,
+    parameter real VOC_LO = 1.125272,
+    parameter real VOC_HI = 1.543612,
+    parameter real ROUT_LO = 5968.56347136,
+    parameter real ROUT_HI = 4829.33267501,
 
     // detector
-    parameter real IQ_LO = 1.227449e-06,
-    parameter real IQ_HI = 1.227449e-06,
-    parameter real V_TRIP_LO = 1.001155,
-    parameter real V_TRIP_HI = 1.001155,
-    parameter real V_HYST_LO = 0.0121654,
-    parameter real V_HYST_HI = 0.0121654,
-    parameter real DELAY_RISE_LO = 4.447e-08,
-    parameter real DELAY_RISE_HI = 4.447e-08,
-    parameter real DELAY_FALL_LO = 1.0397e-07,
-    parameter real DELAY_FALL_HI = 1.0397e-07,
-    parameter real T_START_LO = 8.08766e-07,
-    parameter real T_START_HI = 8.08766e-07,
-    parameter real V_LOCKOUT = 0.65,
+    parameter real IQ_LO = 1.240913e-06,
+    parameter real IQ_HI = 1.240913e-06,
+    parameter real V_TRIP_LO = 1.000782,
+    parameter real V_TRIP_HI = 1.000782,
+    parameter real V_HYST_LO = 0.0119355,
+    parameter real V_HYST_HI = 0.0119355,
+    parameter real DELAY_RISE_LO = 3.855e-08,
+    parameter real DELAY_RISE_HI = 3.855e-08,
+    parameter real DELAY_FALL_LO = 8.568e-08,
+    parameter real DELAY_FALL_HI = 8.568e-08,
+    parameter real T_START_LO = 5.64635e-07,
+    parameter real T_START_HI = 5.64635e-07,
+    parameter real T_HOLD_LO = 7.14909e-07,
+    parameter real T_HOLD_HI = 7.14909e-07,
+    parameter real V_LOCKOUT = 0.6397946,
 
     // output
     parameter real C_OUT = 1.000475e-10,
@@ -46,12 +48,13 @@ module hoswake #(
   localparam real VREF_NOMINAL = 0.3;
 
   real f_osc, isat, voc, rout, iq;
-  real v_trip, v_hyst, delay_rise_ns, delay_fall_ns, t_start_ns;
+  real v_trip, v_hyst, delay_rise_ns, delay_fall_ns, t_start_ns, t_hold_ns;
   real i_pump = 0.0;
   real i_drain = 0.0;
   realtime t_update = 0.0;
   logic above = 1'b0;
-  logic above_late, started, det;
+  logic reached = 1'b0;
+  logic above_late, started, ready, det, stop;
 
   function automatic real at_vin(real lo, real hi);
     real share;
@@ -74,6 +77,7 @@ module hoswake #(
     delay_rise_ns = at_vin(DELAY_RISE_LO, DELAY_RISE_HI) / NS;
     delay_fall_ns = at_vin(DELAY_FALL_LO, DELAY_FALL_HI) / NS;
     t_start_ns = at_vin(T_START_LO, T_START_HI) / NS;
+    t_hold_ns = at_vin(T_HOLD_LO, T_HOLD_HI) / NS;
     @(VIN);
   end
 
@@ -104,13 +108,18 @@ module hoswake #(
   end
 
   // ring and doubler, a whole phase at a time
+  // STOP rises in the same step as EN above the lockout, so the ring looks
+  // again once that step has settled instead of starting a phase on the race
   always begin
-    wait (EN && !det);
-    integrate();
-    i_pump = pump_current(VOUT);
-    #(0.5 / f_osc / NS);
-    integrate();
-    i_pump = 0.0;
+    wait (EN && !stop);
+    #0;
+    if (EN && !stop) begin
+      integrate();
+      i_pump = pump_current(VOUT);
+      #(0.5 / f_osc / NS);
+      integrate();
+      i_pump = 0.0;
+    end
   end
 
   // comparator with hysteresis, its trip scaled by VREF through the divider
@@ -126,5 +135,17 @@ module hoswake #(
   assign #(t_start_ns, 0.0) started = EN;
   assign det = EN && started && VOUT >= V_LOCKOUT && above_late;
   assign TRIP = det;
+
+  // ring stop
+  // the hold ramp runs from VOUT and barely moves below the lockout, so the
+  // hold is timed from the first reach of the lockout after EN rises
+  always begin
+    if (EN !== 1'b1) reached = 1'b0;
+    else if (VOUT >= V_LOCKOUT) reached = 1'b1;
+    @(EN, VOUT);
+  end
+
+  assign #(t_hold_ns, 0.0) ready = reached;
+  assign stop = EN && VOUT >= V_LOCKOUT && (ready !== 1'b1 || det);
 
 endmodule

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import fit  # noqa: E402
 
 SOURCES = [ROOT / "model" / "hoswake.sv", ROOT / "model" / "hoswake_harness.sv",
-           ROOT / "model" / "wakeup_tb.sv", ROOT / "rtl" / "pgood_ctrl.sv"]
+           ROOT / "rtl" / "pgood_ctrl.sv"]
 
 US = 1e-6
 NS = 1e-9
@@ -33,6 +33,7 @@ TYPICAL = dict(
     DELAY_RISE_LO=43e-9, DELAY_RISE_HI=43e-9,
     DELAY_FALL_LO=89e-9, DELAY_FALL_HI=89e-9,
     T_START_LO=0.3e-6, T_START_HI=0.3e-6,
+    T_HOLD_LO=0.3e-6, T_HOLD_HI=0.3e-6,
     V_LOCKOUT=0.65, C_OUT=100e-12,
 )
 
@@ -129,6 +130,43 @@ def test_garbled_record_fails(kind):
 def test_enable_not_finite_fails():
     with pytest.raises(ValueError):
         fit.wake_time(*record(), math.nan)
+
+
+# peak
+
+def test_peak_known_answer():
+    # 1 + 0.05 sin(2 pi t / 2 us) peaks at 0.5 us
+    t = np.arange(0, 3001) * NS
+    v = 1 + 0.05 * np.sin(2 * np.pi * t / (2 * US))
+    assert fit.peak(t, v, 0, 3 * US) == pytest.approx(1.05, abs=1e-9)
+    assert fit.peak(t, v, 1 * US, 2 * US) == pytest.approx(1.0, abs=1e-9)
+
+
+def test_peak_picks_higher_in_either_order():
+    t = np.arange(0, 5) * US
+    assert fit.peak(t, [0.0, 1.02, 0.9, 1.04, 0.0], 0, 4 * US) == pytest.approx(1.04)
+    assert fit.peak(t, [0.0, 1.04, 0.9, 1.02, 0.0], 0, 4 * US) == pytest.approx(1.04)
+
+
+def test_peak_interpolates_window_ends():
+    t = np.array([0.0, 1.0, 2.0]) * US
+    assert fit.peak(t, [0.0, 1.0, 0.0], 0, 0.25 * US) == pytest.approx(0.25)
+    assert fit.peak(t, [0.0, 1.0, 0.0], 1.5 * US, 2 * US) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("t, v, start, stop", [
+    ([0.0, 1e-6, 2e-6], [1.0, 1.1], 0, 2e-6),
+    ([0.0, 1e-6, 2e-6], [1.0, math.nan, 1.0], 0, 2e-6),
+    ([0.0, 1e-6, 2e-6], [1.0, "high", 1.0], 0, 2e-6),
+    ([0.0, 2e-6, 1e-6], [1.0, 1.1, 1.0], 0, 2e-6),
+    ([0.0], [1.0], 0, 0),
+    ([0.0, 1e-6, 2e-6], [1.0, 1.1, 1.0], 0, 3e-6),
+    ([0.0, 1e-6, 2e-6], [1.0, 1.1, 1.0], 1.5e-6, 0.5e-6),
+    ([0.0, 1e-6, 2e-6], [1.0, 1.1, 1.0], None, 2e-6),
+])
+def test_peak_rejects(t, v, start, stop):
+    with pytest.raises(ValueError):
+        fit.peak(t, v, start, stop)
 
 
 # pump fit
@@ -272,10 +310,11 @@ def test_params_include_needs_every_name():
 
 # model in icarus
 
-def simulate(folder, include, *plusargs):
-    image = folder / "wake.vvp"
+def simulate(folder, include, *plusargs, testbench="wakeup_tb"):
+    image = folder / f"{testbench}.vvp"
+    sources = [*SOURCES, ROOT / "model" / f"{testbench}.sv"]
     subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(include), "-o", str(image),
-                    *map(str, SOURCES)], check=True, capture_output=True, text=True)
+                    *map(str, sources)], check=True, capture_output=True, text=True)
     return subprocess.run(["vvp", "-n", str(image), *plusargs], cwd=folder,
                           capture_output=True, text=True)
 
@@ -339,3 +378,34 @@ def test_committed_typical_parameters_regulate(tmp_path):
     t, vout, pgood = wake_record(tmp_path, ROOT / "model")
     assert pgood[-1] == 1
     assert vout[t > 12 * US].mean() == pytest.approx(1.0, abs=0.02)
+
+
+# start hold
+
+def enable_record(folder, charged):
+    (folder / "hoswake_params.svh").write_text(fit.params_include(TYPICAL))
+    result = simulate(folder, folder, f"+charged={charged}", "+vin=0.9", "+iload=0",
+                      f"+out={folder / 'enable.txt'}", testbench="enable_tb")
+    assert result.returncode == 0, result.stdout + result.stderr
+    return fit.read_wake(folder / "enable.txt")
+
+
+def test_ring_waits_out_hold_above_lockout(tmp_path):
+    # EN rises at 2.5 us on about 0.87 V, the hold is 0.3 us
+    t, vout, en = enable_record(tmp_path, 1)
+    start = np.interp(2.5 * US, t, vout)
+    assert 0.8 < start < 0.95
+    held = (t > 2.5 * US) & (t < 2.79 * US)
+    assert vout[held].max() <= start
+    assert np.interp(2.9 * US, t, vout) > start + 0.05
+    assert fit.peak(t, vout, 2.5 * US, 5.5 * US) > TYPICAL["V_TRIP_HI"]
+
+
+def test_ring_runs_to_lockout_then_waits(tmp_path):
+    # EN rises at 0.1 us on 0.55 V, the ring stops at the lockout until the hold ends
+    t, vout, en = enable_record(tmp_path, 0)
+    reached = t[np.argmax(vout >= TYPICAL["V_LOCKOUT"])]
+    assert 0.1 * US < reached < 0.3 * US
+    waiting = (t > reached + 20 * NS) & (t < reached + 0.29 * US)
+    assert vout[waiting].max() < TYPICAL["V_LOCKOUT"] + 0.02
+    assert fit.peak(t, vout, 0.1 * US, 3.1 * US) > TYPICAL["V_TRIP_HI"]

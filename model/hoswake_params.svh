@@ -1,14 +1,15 @@
-// typical corner, written by benches/model.py at tt with the core extracted
+// typical corner, written by benches/model.py at tt with the core's schematic
 `define HOSWAKE_PARAMS \
     .F_OSC_LO(41344120), .F_OSC_HI(78554890), \
-    .ISAT_LO(3.319879e-05), .ISAT_HI(0.0001252098), \
-    .VOC_LO(1.124368), .VOC_HI(1.545429), \
-    .ROUT_LO(5810.35986541), .ROUT_HI(4803.34469679), \
-    .IQ_LO(1.227449e-06), .IQ_HI(1.227449e-06), \
-    .V_TRIP_LO(1.001155), .V_TRIP_HI(1.001155), \
-    .V_HYST_LO(0.0121654), .V_HYST_HI(0.0121654), \
-    .DELAY_RISE_LO(4.447e-08), .DELAY_RISE_HI(4.447e-08), \
-    .DELAY_FALL_LO(1.0397e-07), .DELAY_FALL_HI(1.0397e-07), \
-    .T_START_LO(8.08766e-07), .T_START_HI(8.08766e-07), \
-    .V_LOCKOUT(0.65), \
+    .ISAT_LO(3.306555e-05), .ISAT_HI(0.00012447575), \
+    .VOC_LO(1.125272), .VOC_HI(1.543612), \
+    .ROUT_LO(5968.56347136), .ROUT_HI(4829.33267501), \
+    .IQ_LO(1.240913e-06), .IQ_HI(1.240913e-06), \
+    .V_TRIP_LO(1.000782), .V_TRIP_HI(1.000782), \
+    .V_HYST_LO(0.0119355), .V_HYST_HI(0.0119355), \
+    .DELAY_RISE_LO(3.855e-08), .DELAY_RISE_HI(3.855e-08), \
+    .DELAY_FALL_LO(8.568e-08), .DELAY_FALL_HI(8.568e-08), \
+    .T_START_LO(5.64635e-07), .T_START_HI(5.64635e-07), \
+    .T_HOLD_LO(7.14909e-07), .T_HOLD_HI(7.14909e-07), \
+    .V_LOCKOUT(0.6397946), \
     .C_OUT(1.000475e-10)

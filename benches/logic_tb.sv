@@ -127,8 +127,14 @@ module logic_tb;
   int trip_fall_edge = 0;
   int pgood_rise_edge = 0;
   int pgood_fall_edge = 0;
-  always @(posedge trip) if (trip_rise_edge == 0) trip_rise_edge = edge_index + 1;
-  always @(negedge trip) trip_fall_edge = edge_index + 1;
+  int trip_last_rise_edge = 0;
+  always @(posedge trip) begin
+    if (trip_rise_edge == 0) trip_rise_edge = edge_index + 1;
+    trip_last_rise_edge = edge_index + 1;
+  end
+  // a high that rose and fell between two edges still counts at the next one
+  always @(negedge trip)
+    trip_fall_edge = edge_index + 1 + (trip_last_rise_edge == edge_index + 1 ? 1 : 0);
   always @(posedge pgood) pgood_rise_edge = edge_index;
   always @(negedge pgood) pgood_fall_edge = edge_index;
 

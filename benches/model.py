@@ -13,7 +13,7 @@ import fit
 
 VIN_ENDS = {"LO": 0.65, "HI": 0.9}
 CELLS = ("powergate", "ring_osc", "nonoverlap", "taper", "core", "ls_det", "outcap")
-STOP = 16e-6
+STOP = 22e-6
 WAKE_TAIL = 2.5e-6
 T_ENABLE = 100.5e-9
 WORKERS = 2
@@ -199,7 +199,7 @@ def parameters(results):
 
 def enable_rise(charged):
     # t_high of the enable deck
-    return 0.1e-6 + 2.4e-6 * charged
+    return 0.1e-6 + 3.9e-6 * charged
 
 
 def model_folder(values):

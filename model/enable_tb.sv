@@ -31,8 +31,8 @@ module enable_tb;
     if (charged != 0 && charged != 1) $fatal(1, "enable_tb: +charged=%0d is not 0 or 1", charged);
 
     // schedule and starting output of benches/enable.spice
-    t_low_ns = 50 + 450 * charged;
-    t_high_ns = 100 + 2400 * charged;
+    t_low_ns = 50 + 1950 * charged;
+    t_high_ns = 100 + 3900 * charged;
     harness.dut.VOUT = 0.55 + 0.45 * charged;
     load = charged ? 5e-6 : iload;
 
@@ -41,10 +41,11 @@ module enable_tb;
 
     // the first level is nonblocking so that the controller, already waiting,
     // sees a low EN as the falling edge that resets it
-    en <= charged[0];
+    en <= 1'b0;
     fork
       begin
-        #(t_low_ns + 0.5) en = 1'b0;
+        #10.5 en = charged[0];
+        #(t_low_ns - 10) en = 1'b0;
         #(t_high_ns - t_low_ns) en = 1'b1;
         load = iload;
       end

@@ -53,7 +53,6 @@ module hoswake #(
   real i_drain = 0.0;
   realtime t_update = 0.0;
   logic above = 1'b0;
-  logic reached = 1'b0;
   logic above_late, started, ready, det, stop;
 
   function automatic real at_vin(real lo, real hi);
@@ -136,16 +135,8 @@ module hoswake #(
   assign det = EN && started && VOUT >= V_LOCKOUT && above_late;
   assign TRIP = det;
 
-  // ring stop
-  // the hold ramp runs from VOUT and barely moves below the lockout, so the
-  // hold is timed from the first reach of the lockout after EN rises
-  always begin
-    if (EN !== 1'b1) reached = 1'b0;
-    else if (VOUT >= V_LOCKOUT) reached = 1'b1;
-    @(EN, VOUT);
-  end
-
-  assign #(t_hold_ns, 0.0) ready = reached;
+  // ring stop, held above the lockout until the hold has run from EN
+  assign #(t_hold_ns, 0.0) ready = EN;
   assign stop = EN && VOUT >= V_LOCKOUT && (ready !== 1'b1 || det);
 
 endmodule

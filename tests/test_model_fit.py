@@ -391,21 +391,22 @@ def enable_record(folder, charged):
 
 
 def test_ring_waits_out_hold_above_lockout(tmp_path):
-    # EN rises at 2.5 us on about 0.87 V, the hold is 0.3 us
+    # EN falls at 2 us for 2 us at 5 uA and rises at 4 us on about 0.9 V, the hold is 0.3 us
     t, vout, en = enable_record(tmp_path, 1)
-    start = np.interp(2.5 * US, t, vout)
+    start = np.interp(4.0 * US, t, vout)
     assert 0.8 < start < 0.95
-    held = (t > 2.5 * US) & (t < 2.79 * US)
+    held = (t > 4.0 * US) & (t < 4.29 * US)
     assert vout[held].max() <= start
-    assert np.interp(2.9 * US, t, vout) > start + 0.05
-    assert fit.peak(t, vout, 2.5 * US, 5.5 * US) > TYPICAL["V_TRIP_HI"]
+    assert np.interp(4.4 * US, t, vout) > start + 0.05
+    assert fit.peak(t, vout, 4.0 * US, 7.0 * US) > TYPICAL["V_TRIP_HI"]
 
 
-def test_ring_runs_to_lockout_then_waits(tmp_path):
-    # EN rises at 0.1 us on 0.55 V, the ring stops at the lockout until the hold ends
+def test_ring_runs_to_lockout_then_waits_for_hold_from_en(tmp_path):
+    # EN rises at 0.1 us on 0.55 V, the ring stops at the lockout until 0.3 us after EN
     t, vout, en = enable_record(tmp_path, 0)
     reached = t[np.argmax(vout >= TYPICAL["V_LOCKOUT"])]
     assert 0.1 * US < reached < 0.3 * US
-    waiting = (t > reached + 20 * NS) & (t < reached + 0.29 * US)
+    waiting = (t > reached + 20 * NS) & (t < 0.39 * US)
     assert vout[waiting].max() < TYPICAL["V_LOCKOUT"] + 0.02
+    assert np.interp(0.5 * US, t, vout) > TYPICAL["V_LOCKOUT"] + 0.05
     assert fit.peak(t, vout, 0.1 * US, 3.1 * US) > TYPICAL["V_TRIP_HI"]

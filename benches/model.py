@@ -51,6 +51,7 @@ print cout_pf
 # than at the stop. the first breakpoint must be deleted or it ends the resume
 WAKE_CONTROL = """.control
 set num_threads=1
+set xtrtol=7
 save vout pgood
 stop when v(pgood) > 0.6
 tran 0.2n {stop} 0 0.5n

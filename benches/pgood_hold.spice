@@ -30,6 +30,9 @@ rpgood pgood 0 1meg
 
 .control
 set num_threads=1
+* the controller's bridges make ngspice cut trtol to 1; 7 is what the
+* decks without them run at
+set xtrtol=7
 save pgood
 
 * pause at the first rise of pgood, then watch 3 us of regulation, twelve

@@ -34,6 +34,9 @@ rpgood pgood 0 1meg
 
 .control
 set num_threads=1
+* the controller's bridges make ngspice cut trtol to 1; 7 is what the
+* decks without them run at
+set xtrtol=7
 save vout pgood
 
 * pause at the first rise of pgood, then run on for the 1 us mean and a margin

@@ -1,15 +1,15 @@
-// typical corner, written by benches/model.py at tt with the core's schematic
+// typical corner, written by benches/model.py at tt with the core extracted
 `define HOSWAKE_PARAMS \
     .F_OSC_LO(41344120), .F_OSC_HI(78554890), \
-    .ISAT_LO(3.306555e-05), .ISAT_HI(0.00012447575), \
-    .VOC_LO(1.125272), .VOC_HI(1.543612), \
-    .ROUT_LO(5968.56347136), .ROUT_HI(4829.33267501), \
-    .IQ_LO(1.240913e-06), .IQ_HI(1.240913e-06), \
-    .V_TRIP_LO(1.000782), .V_TRIP_HI(1.000782), \
-    .V_HYST_LO(0.0119355), .V_HYST_HI(0.0119355), \
-    .DELAY_RISE_LO(3.855e-08), .DELAY_RISE_HI(3.855e-08), \
-    .DELAY_FALL_LO(8.568e-08), .DELAY_FALL_HI(8.568e-08), \
-    .T_START_LO(5.64635e-07), .T_START_HI(5.64635e-07), \
-    .T_HOLD_LO(7.14909e-07), .T_HOLD_HI(7.14909e-07), \
-    .V_LOCKOUT(0.6397946), \
+    .ISAT_LO(3.3199205e-05), .ISAT_HI(0.0001252097), \
+    .VOC_LO(1.124508), .VOC_HI(1.545348), \
+    .ROUT_LO(5816.88665011), .ROUT_HI(4802.68989654), \
+    .IQ_LO(1.233286e-06), .IQ_HI(1.233286e-06), \
+    .V_TRIP_LO(1.001297), .V_TRIP_HI(1.001297), \
+    .V_HYST_LO(0.0125653), .V_HYST_HI(0.0125653), \
+    .DELAY_RISE_LO(4.553e-08), .DELAY_RISE_HI(4.553e-08), \
+    .DELAY_FALL_LO(1.2415e-07), .DELAY_FALL_HI(1.2415e-07), \
+    .T_START_LO(8.20091e-07), .T_START_HI(8.20091e-07), \
+    .T_HOLD_LO(6.88756e-07), .T_HOLD_HI(6.88756e-07), \
+    .V_LOCKOUT(0.6462902), \
     .C_OUT(1.000475e-10)

@@ -2,14 +2,15 @@ hoswake input droop behind a harvester impedance
 .include ip/core.spice
 .include ip/hoswake.spice
 
-.param rsource=10k cinput=1n imean=0
-.csparam source_ohm={rsource}
+.param rsource=10k cinput=1n imean=0 calibrate=1
+.param rharvester={rsource}
+.param rseries={calibrate * 10 + (1 - calibrate) * rharvester}
 
 * harvester and input capacitor
 * the open-circuit voltage is vdd plus imean times rsource, so that VIN rests
 * at vdd and not up to 0.25 V below it. imean is measured first, behind 10 Ohm
-vharvester vin_src 0 {vdd + imean * rsource}
-rharvester vin_src vin_r {rsource}
+vharvester vin_src 0 {vdd + imean * rseries}
+rharvester vin_src vin_r {rseries}
 vsense vin_r vin_cap 0
 * a plain capacitor stands in for the integrator's capacitor outside the macro
 cinput vin_cap 0 {cinput}
@@ -33,15 +34,13 @@ set num_threads=1
 save vout vin xdut.stop vsense#branch vpin#branch
 
 * mean input current behind 10 Ohm
-alterparam rsource = 10
-reset
 tran 0.2n 15u 0 0.5n
 meas tran imean_a avg i(vsense) from=5u to=15u
 let imean_ua = 1e6 * imean_a
 print imean_ua
 
 alterparam imean = $&imean_a
-alterparam rsource = $&source_ohm
+alterparam calibrate = 0
 reset
 tran 0.2n 15u 0 0.5n
 set mainplot = $curplot

@@ -2,6 +2,7 @@
 PYTHON ?= /usr/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VVP := build/rtl/pgood.vvp
+PHASES_VVP := build/rtl/pgood_phases.vvp
 CORE_GDS := build/layout/core.gds
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CROSSINGS := ff_hot_low,ss_cold_bcs,ff_hot_wcs
@@ -10,9 +11,13 @@ CROSSINGS := ff_hot_low,ss_cold_bcs,ff_hot_wcs
 
 all: build
 
-build: $(VVP) $(CORE_GDS)
+build: $(VVP) $(PHASES_VVP) $(CORE_GDS)
 
 $(VVP): rtl/pgood_ctrl.sv benches/pgood_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ $^
+
+$(PHASES_VVP): rtl/pgood_ctrl.sv benches/pgood_phases.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $^
 

@@ -1,4 +1,4 @@
-hoswake power-good held through regulation, clock phase swept
+hoswake power-good held through regulation, four controllers a quarter clock period apart
 .include ip/core.spice
 .include ip/hoswake.spice
 
@@ -10,21 +10,35 @@ venable en_src 0 pwl(0 0 100n 0 101n {vctl})
 renable en_src en 1k
 vrefsrc vref_src 0 0.3
 rref vref_src vref 50k
-vclock clk_src 0 pulse(0 {vctl} {37n + clkphase} 1n 1n 124n 250n)
-rclock clk_src clk 1k
-cclock clk 0 5f
+
+* one clock for each controller, 0, 62, 125 and 187 ns late
+vclock0 clk0_src 0 pulse(0 {vctl} 37n 1n 1n 124n 250n)
+rclock0 clk0_src clk0 1k
+cclock0 clk0 0 5f
+vclock1 clk1_src 0 pulse(0 {vctl} 99n 1n 1n 124n 250n)
+rclock1 clk1_src clk1 1k
+cclock1 clk1 0 5f
+vclock2 clk2_src 0 pulse(0 {vctl} 162n 1n 1n 124n 250n)
+rclock2 clk2_src clk2 1k
+cclock2 clk2 0 5f
+vclock3 clk3_src 0 pulse(0 {vctl} 224n 1n 1n 124n 250n)
+rclock3 clk3_src clk3 1k
+cclock3 clk3 0 5f
 
 xdut vin vout 0 vctl en vref trip hoswake
 iload vout 0 {iload}
 
-* power-good controller in icarus
+* power-good controllers in icarus, all on the one TRIP
 .model ctl_in adc_bridge(in_low={vctl/2} in_high={vctl/2})
 .model ctl_out dac_bridge(out_low=0 out_high={vctl} t_rise=1n t_fall=1n)
-.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pgood.vvp"]
-abridge_in [clk en trip] [dclk den dtrip] ctl_in
-acontroller [dclk den dtrip] [dpgood] controller
-abridge_out [dpgood] [pgood] ctl_out
-rpgood pgood 0 1meg
+.model controllers d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pgood_phases.vvp"]
+abridge_in [clk3 clk2 clk1 clk0 en trip] [dclk3 dclk2 dclk1 dclk0 den dtrip] ctl_in
+acontrollers [dclk3 dclk2 dclk1 dclk0 den dtrip] [dpgood3 dpgood2 dpgood1 dpgood0] controllers
+abridge_out [dpgood3 dpgood2 dpgood1 dpgood0] [pgood3 pgood2 pgood1 pgood0] ctl_out
+rpgood0 pgood0 0 1meg
+rpgood1 pgood1 0 1meg
+rpgood2 pgood2 0 1meg
+rpgood3 pgood3 0 1meg
 
 .ic v(vout)=1.0
 
@@ -33,37 +47,49 @@ set num_threads=1
 * the controller's bridges make ngspice cut trtol to 1; 7 is what the
 * decks without them run at
 set xtrtol=7
-save pgood
+save pgood0 pgood1 pgood2 pgood3
 
-* pause at the first rise of pgood, then watch 3 us of regulation, twelve
-* controller cycles and about ten bursts at 5 uA
-stop when v(pgood) > 0.6
+* pause at the first rise of pgood, then watch 3 us of regulation past the
+* latest controller, twelve cycles and about ten bursts at 5 uA
+stop when v(pgood0) > 0.6
 tran 0.2n 15u 0 0.5n
 if time[length(time) - 1] lt 15u
-  let watch_end = time[length(time) - 1] + 3u
+  let watch_end = time[length(time) - 1] + 3.25u
   delete all
   stop when time > $&watch_end
   resume
 end
 
-* falls of pgood after its first rise
-let pgood_drops = 99
-let first_high = 0
-meas tran first_high when v(pgood)=0.6 rise=1
-let pgood_rise_us = 1e6 * first_high
-if first_high gt 0
-  * linearize grids up to the requested stop, so samples past the pause are dropped
-  let t_last = time[length(time) - 1]
-  linearize v(pgood)
-  let points = floor(tran1.t_last / (time[1] - time[0])) + 1
-  if points gt length(time)
-    let points = length(time)
+* falls of each pgood after its first rise, on a uniform grid up to the
+* last simulated time, since linearize runs on to the requested stop
+let t_last = time[length(time) - 1]
+let rises = vector(4) + 99
+foreach phase 0 1 2 3
+  let first_high = 0
+  meas tran first_high when v(pgood$phase)=0.6 rise=1
+  if first_high gt 0
+    let rises[$phase] = 1e6 * first_high
   end
-  let high = v(pgood)[0, points - 1] gt 0.6
-  let falls = high[0, points - 2] * (1 - high[1, points - 1])
-  let pgood_drops = mean(falls) * (points - 1)
-  let pgood_rise_us = tran1.pgood_rise_us
 end
-print pgood_drops pgood_rise_us
+linearize v(pgood0) v(pgood1) v(pgood2) v(pgood3)
+let points = floor(tran1.t_last / (time[1] - time[0])) + 1
+if points gt length(time)
+  let points = length(time)
+end
+let drops = vector(4) + 99
+foreach phase 0 1 2 3
+  if tran1.rises[$phase] lt 99
+    let high = v(pgood$phase)[0, points - 1] gt 0.6
+    let falls = high[0, points - 2] * (1 - high[1, points - 1])
+    let drops[$phase] = mean(falls) * (points - 1)
+  end
+end
+let pgood_drops = vecmax(drops)
+let pgood_rise_us = vecmax(tran1.rises)
+let pgood_drops_0 = drops[0]
+let pgood_drops_62n = drops[1]
+let pgood_drops_125n = drops[2]
+let pgood_drops_187n = drops[3]
+print pgood_drops pgood_rise_us pgood_drops_0 pgood_drops_62n pgood_drops_125n pgood_drops_187n
 .endc
 .end

@@ -135,8 +135,10 @@ module hoswake #(
   assign det = EN && started && VOUT >= V_LOCKOUT && above_late;
   assign TRIP = det;
 
-  // ring stop, held above the lockout until the hold has run from EN
+  // ring stop, held above the lockout until the hold has run from EN, then
+  // the comparator's. DET waits longer for its start time, as OUT3 must fall
+  // before DET can rise, but the ring is not held for that
   assign #(t_hold_ns, 0.0) ready = EN;
-  assign stop = EN && VOUT >= V_LOCKOUT && (ready !== 1'b1 || det);
+  assign stop = EN && VOUT >= V_LOCKOUT && (ready !== 1'b1 || above_late);
 
 endmodule

@@ -28,6 +28,8 @@ WAKE_LOAD = "5u"
 INPUTS = ("0.65", "0.9")
 LOADS = ("0.5u", "1u", "2u", "3.5u", "5u")
 RIPPLE_LOAD = "5u"
+# the regulation deck's window
+RIPPLE_WINDOW = (3e-6, 13e-6)
 RECORD_INPUT = 0.65
 RECORD_STOP = 1e-3
 RECORD_SAMPLE = 10e-9
@@ -224,6 +226,8 @@ def save(figure, name, title):
 
 def draw_wakeup(curves):
     figure, (top, bottom) = new_figure(2, (3, 1))
+    # each run ends a little after its own PGOOD rise
+    end_us = 0.0
     for corner, label in CORNERS.items():
         curve = curves[corner]
         time_us = (curve["time"] - EN_RISE) * 1e6
@@ -231,13 +235,14 @@ def draw_wakeup(curves):
         settled = "not settled" if wake >= 99 else f"settled at {wake:.2f} us"
         top.plot(time_us, curve["vout"], linewidth=0.8, label=f"{label}, {settled}")
         bottom.plot(time_us, curve["pgood"], linewidth=0.8)
+        end_us = max(end_us, time_us[-1])
     top.set_title(f"Wake-up from 0 V, VIN = {WAKE_INPUT} V, ILOAD = {microamps(WAKE_LOAD)} uA",
                   fontsize=10)
     top.set_ylabel("VOUT (V)", fontsize=9)
     top.legend(fontsize=7, loc="lower right")
     bottom.set_ylabel("PGOOD (V)", fontsize=9)
     bottom.set_xlabel("time from EN rising (us)", fontsize=9)
-    bottom.set_xlim(time_us[0], time_us[-1])
+    bottom.set_xlim(time_us[0], end_us)
     return save(figure, "wakeup.png", "Hoswake wake-up at three corners")
 
 
@@ -245,7 +250,7 @@ def draw_ripple(points):
     figure, axes = new_figure(len(INPUTS), (1,) * len(INPUTS))
     for axis, vdd in zip(axes, INPUTS):
         figures = points[vdd, RIPPLE_LOAD]
-        window = figures["time"] >= 5e-6
+        window = figures["time"] >= RIPPLE_WINDOW[0]
         axis.plot(figures["time"][window] * 1e6, figures["vout"][window], linewidth=0.6)
         axis.set_ylabel("VOUT (V)", fontsize=9)
         axis.set_title(f"VIN = {vdd} V, mean {figures['vout_mean_v']:.3f} V, "
@@ -253,7 +258,7 @@ def draw_ripple(points):
     figure.suptitle(f"Output in regulation, typical corner, ILOAD = {microamps(RIPPLE_LOAD)} uA",
                     fontsize=10)
     axes[-1].set_xlabel("time (us)", fontsize=9)
-    axes[-1].set_xlim(5, 15)
+    axes[-1].set_xlim(RIPPLE_WINDOW[0] * 1e6, RIPPLE_WINDOW[1] * 1e6)
     return save(figure, "ripple.png", "Hoswake output ripple in regulation")
 
 

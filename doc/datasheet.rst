@@ -14,21 +14,31 @@ control domain's 4 MHz clock turns the detector's TRIP into PGOOD.
 
 .. code-block:: text
 
-    VIN 0.65-0.9 V                                                        VOUT 1.00 V
-      |                                                                       |
-    powergate --VSW--> ring_osc --CK,RUN,TAP--> nonoverlap --P1,P2--> taper x2 --PH1,PH2--> doubler --+-- outcap 100 pF
-      ^ EN, ENB          ^ STOP                                                                |
-                         +------------- DET (high stops the ring) <------ detector <------------+
-                                              |                             ^ VREF 0.30 V
-                                              +--> ls_det --TRIP--> pgood_ctrl (4 MHz) --> PGOOD
+     VIN 0.65-0.9 V                                                              VOUT 1.00 V
+       |                                                                             |
+     powergate --VSW--> ring_osc --CK,RUN,TAP--> nonoverlap --P1,P2--> taper x2 --PH1,PH2--> doubler --+-- outcap 100 pF
+       ^ EN, ENB          ^                                                                          |
+                          +--------------- STOP (high stops the ring) <----- detector <--------------+
+                                                                                |   ^ VREF 0.30 V
+                                                                               DET
+                                                                                v
+                                     PGOOD <-- pgood_ctrl (4 MHz) <-- TRIP -- ls_det
 
 When EN rises with the output at 0 V, the detector cannot yet run and calls
 for pumping, so the ring runs at once and the doubler charges the output
 towards twice the input less its losses. Above about 0.9 V the comparator
-takes over. At the upper trip (1.00 V) DET stops the ring at the end of the
+takes over. At the upper trip (1.00 V) STOP stops the ring at the end of the
 current phase, the load and the detector drain the output to the lower trip,
 10 to 18 mV below, and the next burst starts. The regulation level follows
 VREF (1.00 V times VREF / 0.30 V) and is not trimmed.
+
+The detector has two outputs. STOP stops the ring, and DET drives the level
+shifter and so TRIP. They differ only for 0.6 to 1.0 us after EN rises, while
+the comparator's bias and divider settle. Then, with the output above the
+detector's lockout (about 0.64 V), the ring waits and TRIP stays low, so an
+enable on a charged output neither overshoots nor reports a regulated output
+early. Below the lockout the ring runs until the output reaches it and then
+waits. This costs at most about 50 mV of droop at 5 uA.
 
 In power-down (EN low) the power gate cuts the clock chain from VIN, both
 plate drives rest low, the divider and the comparator's bias are open, and
@@ -193,7 +203,7 @@ Electrical characteristics
 --------------------------
 
 Every figure in this section was made by ``.ci/run`` on a clean clone of
-commit cb3dac2 (the ``signoff run`` of ``signoff/hoswake.toml`` and
+commit 48354b9 (the ``signoff run`` of ``signoff/hoswake.toml`` and
 ``signoff/core.toml`` inside it). The three corners are:
 
 .. list-table::
@@ -244,16 +254,16 @@ estimated wire loads, "schematic" that the bench holds no drawn block.
      - source, bench
    * - output level, mean
      - VIN 0.65 and 0.9 V, load 0 and 5 uA, typ at 0.65 V and 5 uA
-     - 0.993
-     - 0.998
-     - 1.019
+     - 0.994
+     - 0.997
+     - 1.017
      - V
      - extracted, regulation
    * - output ripple, peak to peak
      - as above
-     - 24.0
-     - 31.7
-     - 80.2
+     - 20.4
+     - 31.6
+     - 87.0
      - mV
      - extracted, regulation
    * - upper trip
@@ -265,23 +275,23 @@ estimated wire loads, "schematic" that the bench holds no drawn block.
      - extracted, detector
    * - hysteresis
      - as above
-     - 10.9
-     - 12.2
-     - 17.5
+     - 11.4
+     - 12.6
+     - 18.0
      - mV
      - extracted, detector
    * - regulation level, sigma
      - 40 mismatch seeds, tt only
      -
-     - 6.48
+     - 7.15
      -
      - mV
      - extracted, detector (core)
    * - droop on a load step
      - 0 to 5 uA in 100 ns, corner's VIN
      - 16.4
-     - 20.7
-     - 35.2
+     - 26.9
+     - 42.1
      - mV
      - extracted, droop
    * - wake-up time
@@ -293,52 +303,67 @@ estimated wire loads, "schematic" that the bench holds no drawn block.
      - extracted, wakeup
    * - re-wake time
      - EN low within a burst, then high with VOUT drained, 0.65 V, 5 uA
-     - 1.27
-     - 1.56
-     - 2.69
+     - 1.71
+     - 2.18
+     - 3.89
      - us
      - extracted, modes
+   * - peak after an enable on a charged output
+     - 0.9 V, no load, EN low for 2 us at 5 uA or output at 0.55 V; typ
+       after 2 us low
+     - 1.027
+     - 1.067
+     - 1.067
+     - V
+     - extracted, enable
    * - detector delay to stop
      - upper trip crossed to DET high
-     - 36.9
-     - 44.5
-     - 51.5
+     - 38.1
+     - 45.5
+     - 52.5
      - ns
      - extracted, detector
    * - detector delay to pump
      - lower trip crossed to DET low
-     - 66.3
-     - 104.0
-     - 152.2
+     - 76.2
+     - 124.1
+     - 182.7
      - ns
      - extracted, detector
+   * - start hold of the ring
+     - EN rising with VOUT held at 0.90 V, to STOP low
+     - 582
+     - 689
+     - 1027
+     - ns
+     - extracted, detector_start
    * - detector start
-     - EN rising with VOUT held at 0.90 V, to DET able to stop
-     - 562
-     - 809
-     - 1055
+     - EN rising with VOUT held at 1.05 V, to DET high
+     - 697
+     - 820
+     - 1209
      - ns
      - extracted, detector_start
    * - input current, no load
      - regulating, VIN 0.65 and 0.9 V, typ at 0.75 V
      - 3.05
-     - 4.34
-     - 9.37
+     - 3.39
+     - 10.5
      - uA
      - extracted, regulation
    * - input current, 5 uA load
      - regulating, VIN 0.65 and 0.9 V, typ at 0.65 V
-     - 15.6
+     - 15.7
      - 22.7
-     - 28.3
+     - 29.6
      - uA
      - extracted, regulation
    * - VCTL current
-     - regulating, VIN 0.65 and 0.9 V, load 0 and 5 uA, typ at 0.65 V and
-       5 uA
+     - regulating, VIN 0.65 and 0.9 V, load 0 and 5 uA, typ at 0.65 V and 5
+       uA
      - 8
-     - 101
-     - 247
+     - 105
+     - 249
      - nA
      - extracted, regulation
    * - level shifter current from VCTL
@@ -350,16 +375,16 @@ estimated wire loads, "schematic" that the bench holds no drawn block.
      - extracted, detector
    * - efficiency, 5 uA load
      - VIN 0.65 V
-     - 27.1
-     - 33.9
-     - 34.0
+     - 25.9
+     - 33.8
+     - 35.6
      - %
      - extracted, regulation
    * - efficiency, 5 uA load
      - VIN 0.9 V
-     - 28.5
-     - 36.4
-     - 36.4
+     - 30.8
+     - 32.3
+     - 36.1
      - %
      - extracted, regulation
    * - input current in power-down
@@ -371,16 +396,16 @@ estimated wire loads, "schematic" that the bench holds no drawn block.
      - extracted, powerdown
    * - VCTL current in power-down
      - as above
-     - 0.027
-     - 0.34
-     - 13.9
+     - 0.029
+     - 0.35
+     - 14.1
      - nA
      - extracted, powerdown
    * - detector current from VOUT
      - regulating, DET settled
-     - 0.84
+     - 0.85
      - 1.23
-     - 2.12
+     - 2.14
      - uA
      - extracted, detector
    * - pump current into 0.99 V held
@@ -399,8 +424,10 @@ estimated wire loads, "schematic" that the bench holds no drawn block.
      - schematic, ring
 
 Efficiency is the output power (VOUT times the load current) over the power
-taken from VIN, with VCTL excluded, averaged over the last 10 us of each
-regulation run by ``benches/efficiency.py``.
+taken from VIN, with VCTL excluded, averaged over 3 to 13 us of each
+regulation run by ``benches/efficiency.py``. At 0.9 V a window holds only
+seven to nine bursts, so the charge left on the output capacitor at its ends
+moves the figure by several percent.
 
 Typical curves
 --------------
@@ -453,16 +480,16 @@ impedance cannot deliver the bursts, so VIN needs a capacitor to VSS at the
 pin. A capacitor of 1 nF keeps VIN within 50 mV of its rest level through a
 burst.
 
-The largest charge of one burst is 22.4 pC, at slow with 0.9 V in and
+The largest charge of one burst is 22.5 pC, at slow with 0.9 V in and
 5 uA, so 50 mV needs at least 0.45 nF. 1 nF leaves a factor of 2.2 for the
 capacitor's tolerance and bias loss. The bench ``benches/input_capacitor.spice``
 is the regulation deck with the harvester behind a source resistance and the
 capacitor at the pin. The harvester's open-circuit voltage is set to the
 corner's VIN plus the mean input current times the resistance, so that VIN
-rests at the corner's level. The mean current (parameter ``imean``) is the
-input current of a run behind 10 Ohm at the same corner and load. The deck
-prints, for the bursts inside its last 10 us, the worst drop of VIN from its
-level where DET falls to its lowest point before the next burst.
+rests at the corner's level. The deck measures that mean current itself, in
+a first run behind 10 Ohm at the same corner and load. It prints, for the
+bursts inside its last 10 us, the worst drop of VIN from its level where STOP
+falls to its lowest point before the next burst.
 
 .. list-table::
    :header-rows: 1
@@ -479,18 +506,18 @@ level where DET falls to its lowest point before the next burst.
      - 0.9
      - 5
      - 1 kOhm
-     - 12
-     - 16.6
+     - 9
+     - 20.4
      - 0.95
-     - 14.5
+     - 17.9
    * - fast
      - 0.9
      - 5
      - 10 kOhm
-     - 12
-     - 16.7
-     - 0.97
-     - 14.7
+     - 10
+     - 19.9
+     - 0.90
+     - 17.4
    * - slow
      - 0.9
      - 5
@@ -504,9 +531,9 @@ level where DET falls to its lowest point before the next burst.
      - 5
      - 10 kOhm
      - 7
-     - 22.5
-     - 0.60
-     - 19.8
+     - 21.9
+     - 0.57
+     - 19.1
    * - fast
      - 0.9
      - 0
@@ -542,13 +569,12 @@ level where DET falls to its lowest point before the next burst.
 
 The first four rows are made by ``make input-capacitor``, which runs
 ``signoff sim datasheet/hoswake.toml input_capacitor`` at fast and slow with
-0.9 V, 5 uA, 1 and 10 kOhm and 1 nF. The other rows came from the same
-command with the load, input and ``imean`` set by hand (``imean`` 6.68 uA at
-fast and no load, 28.3 uA at fast and 0.65 V, 22.3 uA at slow and 0.65 V).
-All ran with the circuits of commit 36f93f7 and the core extracted, outside
-CI.
-Bursts carry the most charge at 0.9 V, where the pump is strongest, and no
-load gives the same charge per burst. The tt corner was not run.
+0.9 V, 5 uA, 1 and 10 kOhm and 1 nF, with the circuits of commit af1b84b and
+the core extracted, outside CI. The other four rows came from an earlier
+circuit (commit 36f93f7, before the detector's STOP output) with the load,
+input and mean current set by hand, and were not run again. Bursts carry the
+most charge at 0.9 V, where the pump is strongest, and no load gives about
+the same charge per burst. The tt corner was not run.
 
 Power-good timing
 -----------------
@@ -666,13 +692,15 @@ own RTL on the chip's clock.
      - input real
      - current drawn from VOUT by the load (A)
 
-The ring runs whole phases while EN is high and DET is low. Each phase moves
+The ring runs whole phases while EN is high and STOP is low. Each phase moves
 the charge I(VOUT)/(2 F_OSC) into the output, where
 I(V) = min(ISAT, (VOC - V)/ROUT) and never negative. Between phases the output
 capacitor C_OUT discharges by ILOAD plus the detector's IQ. The comparator
 trips at V_TRIP and releases V_HYST below it, and DET follows after
 DELAY_RISE or DELAY_FALL. DET is low while EN is low, for T_START after EN
-rises, and while VOUT is under V_LOCKOUT. Every parameter is given at 0.65 V
+rises, and while VOUT is under V_LOCKOUT. STOP is high while VOUT is at or
+above V_LOCKOUT and either T_HOLD has not passed since EN rose or the
+comparator reports the output above its trip. Every parameter is given at 0.65 V
 (suffix ``_LO``) and 0.9 V (``_HI``) and is linear in VIN between them. The
 design notes (section Real-number model) give the fit of each parameter.
 
@@ -704,15 +732,17 @@ VIN, VREF and ILOAD may change at any time, and the model takes each change
 at once. The model integrates the output every nanosecond (parameter
 ``T_STEP``), so a long record runs in seconds. The model does not show the
 input current's bursts, the ripple within a phase, the input's droop behind
-a source impedance, the plate stress, or the overshoot when EN rises on a
-charged output beyond the start time that it includes.
+a source impedance or the plate stress. Its peak after an enable on a
+charged output is compared with the transistors' by the model bench (row
+peak_model, at most 25 mV).
 
 The parameters that the model bench fitted at each corner in the CI run
 named under Electrical characteristics, with the core extracted. The
 detector's figures serve both input ends. In that run the model's wake-up
 agreed with the transistors' within 0.05 % at tt, 4.54 % at slow and 0.07 %
-at fast (limit 10 %), and the model's pump current at 0.8 V held within
-4.5, 4.6 and 8.2 % of the circuit's.
+at fast (limit 10 %), the model's pump current at 0.8 V held within 4.5,
+4.6 and 8.2 % of the circuit's, and its peak after an enable on a charged
+output within 14.3, 23.4 and 7.2 mV (limit 25 mV).
 
 .. list-table::
    :header-rows: 1
@@ -730,47 +760,51 @@ at fast (limit 10 %), and the model's pump current at 0.8 V held within
      - 18.4 / 102.2
      - 52.5 / 144.3
    * - VOC_LO / VOC_HI (V)
-     - 1.124 / 1.545
+     - 1.125 / 1.545
      - 1.129 / 1.560
      - 1.110 / 1.521
    * - ROUT_LO / ROUT_HI (kOhm)
-     - 5.81 / 4.80
-     - 10.54 / 6.02
-     - 4.17 / 4.11
+     - 5.82 / 4.80
+     - 10.54 / 6.01
+     - 4.18 / 4.11
    * - IQ (uA)
      - 1.23
-     - 0.84
-     - 2.12
+     - 0.85
+     - 2.13
    * - V_TRIP (V)
-     - 1.0012
-     - 1.0018
-     - 1.0027
+     - 1.0013
+     - 1.0020
+     - 1.0029
    * - V_HYST (mV)
-     - 12.2
-     - 10.9
-     - 17.5
+     - 12.6
+     - 11.4
+     - 18.0
    * - DELAY_RISE (ns)
-     - 44.5
-     - 51.5
-     - 36.9
+     - 45.5
+     - 52.5
+     - 38.1
    * - DELAY_FALL (ns)
-     - 104.0
-     - 152.3
-     - 66.3
+     - 124.2
+     - 182.7
+     - 76.2
    * - T_START (ns)
-     - 809
-     - 1055
-     - 562
+     - 820
+     - 1209
+     - 697
+   * - T_HOLD (ns)
+     - 689
+     - 1027
+     - 582
    * - C_OUT (pF)
      - 100.0
      - 110.0
      - 90.1
    * - V_LOCKOUT (V)
-     - 0.65
-     - 0.65
-     - 0.65
+     - 0.646
+     - 0.653
+     - 0.625
 
-The detector's parameters (IQ, V_TRIP, V_HYST, the delays and T_START) take
+The detector's parameters (IQ, V_TRIP, V_HYST, the delays, T_START and T_HOLD) take
 the same value at both input ends, since the detector runs from the output.
 
 Layout
@@ -783,8 +817,8 @@ The core, which holds the doubler and the detector, is drawn by
 ``layout/core.py`` from the kit's PCells with hand-placed metal. It measures
 175.72 x 99.43 um (17472 um2), with the doubler on the left and the detector
 on the right. Every port is labelled on Metal2 in the top cell. signoff finds
-no violation of the kit's main and maximal DRC decks and an LVS match of 67
-devices and 9 ports.
+no violation of the kit's main and maximal DRC decks and an LVS match of 79
+devices and 10 ports.
 
 Matching is drawn where the regulation level depends on it:
 
@@ -795,7 +829,7 @@ Matching is drawn where the regulation level depends on it:
 - The doubler's two halves, each with its flying capacitor, charge switch and
   well coupling capacitor, are mirrored about the centre line.
 
-The regulation level's sigma over 40 mismatch seeds at tt is 6.48 mV with
+The regulation level's sigma over 40 mismatch seeds at tt is 7.15 mV with
 the core extracted (limit 8 mV).
 
 The other blocks are schematic only, with estimated wire loads, and are not
@@ -846,16 +880,11 @@ They stay listed in ``signoff/pending``, which CI prints.
      - ss, 0 C, 0.65 V with bcs passives, outside CI (``make crossings``)
 
 Wider charge switches with larger flying capacitors meet the pump's crossing
-in copies of the pump deck, but the doubler is not drawn for them, and their
-capacitors would exceed the 2 pF budget of each.
+in copies of the pump deck, but the doubler is not drawn for them.
 
 These figures hold no row:
 
-- When EN rises on an output already at its trip, the detector calls for
-  pumping while its bias starts (0.56 to 1.05 us), so the output overshoots.
-  A copy of the pgood_hold deck at fast with 0.9 V in and no load peaked at
-  1.285 V (schematic, outside CI).
-- The detector draws 2.12 uA from VOUT at fast, over the 2 uA of the
+- The detector draws 2.14 uA from VOUT at fast, over the 2 uA of the
   architecture's budget.
 - The power-down input current at fast is 127 nA, met against 250 nA. Most
   of it charges the empty output through the start-up clamps.

@@ -42,8 +42,9 @@ Departures from the architecture
        its output swung about 250 mV across the slow load gates. The resistor
        holds the output within tens of millivolts of the mirror node.
    * - detector
-     - A lockout inverter supplied from the EN pin holds DET low until VOUT
-       reaches about 0.62 to 0.68 V.
+     - A lockout inverter supplied from the EN pin holds DET and STOP low
+       until VOUT reaches about 0.62 to 0.66 V. The start-hold ramp is fed
+       from the EN pin too, with no current once T has reached EN.
      - Below about 0.55 V at ss the starved stages have no defined state and
        DET could rise. The lockout draws up to 58 nA from EN at fast, a load
        on the control domain beside ls_det.
@@ -51,10 +52,17 @@ Departures from the architecture
      - The divider switch is a PMOS at the top of the divider, gated by ENB,
        and the comparator's bias mirrors run from VDET, a rail switched from
        VOUT by a PMOS on ENB. The lead capacitor is split between the switched
-       top of the divider (4 x 4 um) and VOUT (5.6 x 5.6 um). A start hold
-       (XPS, XCT, XPO) holds OUT3 high for about 0.1 to 0.3 us after EN rises.
-     - The detector must call for pumping until it can decide when EN rises
-       on a charged output. See the section on the detector start.
+       top of the divider (5.9 x 5.9 um) and VOUT (3.5 x 3.5 um). A start
+       hold (XPS, XCT and two inverters giving READY) holds OUT3 high for
+       about 0.7 us after EN rises.
+     - The detector must not report a regulated output until it can decide
+       when EN rises on a charged output. See the section on the detector
+       start.
+   * - detector
+     - A second output, STOP, drives the ring in place of DET. It is high
+       above the lockout until READY and equals DET after it.
+     - The ring must not run blind through the start hold. See the section
+       on an enable on a charged output.
    * - detector
      - The loop delay is 36 to 48 ns on the schematic and 37 to 50 ns
        extracted, against 20 to 25 ns in the ripple budget.
@@ -239,6 +247,43 @@ Design failures
      - TRIP is also sampled plainly, and a sample counts as high when TRIP
        is high at the edge or the catch flop shows a rise since the edge
        before. ``sh benches/logic.sh`` then gave 0 failures in 464 edges.
+   * - detector
+     - With the STOP gate's pull-up on VDET, the operating point of the
+       macro with EN high on a charged output (regulation deck, tt, 0.9 V)
+       failed to converge.
+     - The STOP gate's pull-up is on VOUT, so STOP also rises with EN.
+   * - detector
+     - A READY flag taken from T through a copy of XPO with a weak pull-down
+       rose while XPO still held OUT3 high, and the pump ran blind from
+       0.91 to 1.20 V at tt (scratch copy of the enable case).
+     - READY is T squared up by two inverters, and XPO takes READY, so OUT3
+       and STOP are let go at the same moment.
+   * - detector
+     - With READY square, the first burst after an enable at tt still ran
+       120 ns past the trip, to 1.12 V. The tap, split to land under its
+       ratio, was 3.7 % low 0.8 us after EN rose and settled through the
+       5.4 MOhm divider.
+     - The lead split was reversed to 5.9 x 5.9 um on the switched top and
+       3.5 x 3.5 um on VOUT, so the tap is within 1 % of its ratio 0.5 us
+       after EN at every corner, and XCT was raised to 11 x 11 um.
+   * - detector
+     - The wake-up from 0 V at slow rose from 10.9 to 13.2 us (schematic).
+       XPS, fed from VDET, carried almost no current below 0.6 V at ss and
+       0 C, so T stayed near 0 V and STOP held the ring at the lockout for
+       about 2 us while VOUT sagged under the load.
+     - XPS is fed from the EN rail (0.15 x 40 um), so the hold runs from EN
+       at the same pace whatever VOUT is: 10.94 us at slow.
+   * - benches
+     - The modes deck at slow failed its operating point with EN high and
+       the output started at 1.0 V, once STOP drove the ring.
+     - Every deck that starts on a charged output raises EN at 10 ns from a
+       power-down operating point, as the pgood_hold deck always did.
+   * - wakeup and pgood_hold benches
+     - Ending a run at the figure's event with ``stop when`` and ``resume``
+       gave a wake-up of 21.9 us and a false PGOOD drop: linearize grids up
+       to the requested stop time and fills the rest with zeros.
+     - The measurements use the linearized samples up to the last simulated
+       time only.
 
 Forward bias of the doubler wells
 ---------------------------------
@@ -451,11 +496,15 @@ Mode changes
 ------------
 
 The modes bench runs the macro without the power-good controller. In the
-first case it regulates at 0.65 V and 5 uA from a charged output; a short
-first run finds the first burst, and EN falls halfway through it, stays low
-for 5 us and rises again. In the second case VIN ramps from 0 V to 0.65 V in
-10 us with EN high. No circuit change was needed. The figures are from the
-CI run that the README names (``build/signoff/hoswake/spec/modes/*/run.log``):
+first case EN rises at 10 ns on a charged output and the macro regulates at
+0.65 V and 5 uA. A short first run finds the first burst after 1.5 us, and
+EN falls halfway through it, stays low for 5 us and rises again. In the
+second case VIN ramps from 0 V to 0.65 V in 10 us with EN high, and the
+output is averaged over the microsecond that ends 1.5 us after it first
+passes 0.97 V (never before 11 us). Until the CI time was cut it was
+averaged over 19 to 20 us. No circuit change was needed. The figures are
+from the CI run that the README names
+(``build/signoff/hoswake/spec/modes/*/run.log``):
 
 .. list-table::
    :header-rows: 1
@@ -465,37 +514,38 @@ CI run that the README names (``build/signoff/hoswake/spec/modes/*/run.log``):
      - slow
      - fast
    * - burst that EN cuts (ns)
-     - 142
-     - 241
-     - 110
-   * - DET when EN falls (uV)
-     - 1
+     - 137
+     - 256
+     - 123
+   * - STOP when EN falls (uV)
+     - 17
      - 2
-     - 10
+     - 42
    * - VOUT when EN rises (V)
      - 0.748
-     - 0.763
-     - 0.718
+     - 0.766
+     - 0.714
    * - highest plate drive while EN is low (mV)
-     - 0.075
-     - 20.6
-     - 0.017
+     - 0.18
+     - 25.0
+     - 0.039
    * - re-wake to within 3 % (us)
-     - 1.56
-     - 2.69
-     - 1.27
-   * - VOUT 19 to 20 us into the ramp (V)
-     - 0.998
+     - 2.18
+     - 3.89
+     - 1.71
+   * - VOUT after the ramp (V)
+     - 0.999
      - 0.996
-     - 0.995
+     - 0.994
 
 The output capacitor drains by about 0.25 V in the 5 us without the pump,
 so the re-wake starts well below the lower trip and above the detector's
 lockout release. The plate drive is read from 100 ns after EN falls, and at
-slow its largest value (20.6 mV) stands at the start of that window, on the
+slow its largest value (25.0 mV) stands at the start of that window, on the
 decay of the cut burst's last plate edge. The CI run of the first drawn core
-gave 0.54 mV there. The re-wake became shorter with the
-detector's start hold, which lets the pump run from the moment EN rises.
+gave 0.54 mV there. The re-wake is about 0.6 to 1.2 us longer than with the
+first start hold, which let the pump run from the moment EN rose: the ring
+now waits for READY on the drained output.
 
 Detector start
 --------------
@@ -659,18 +709,142 @@ at 1.05 V is set by the tap, which lands under its ratio and settles through
 the divider. With a rising output the lead capacitors carry the rise to the
 tap, so the burst after such an enable ends sooner.
 
-In the CI run that the README names, with the core extracted,
-det_false_high_ns was 0 at every corner, det_start_ns was 809, 1055 and
-562 ns at tt, slow and fast, and pgood_hold gave no drop at any of its
-twelve points.
+In the CI run that the README names, with the core extracted and READY
+in place of the ramp on XPO's gate (next section), det_false_high_ns was 0
+at every corner, det_start_ns was 820, 1209 and 697 ns at tt, slow and
+fast, and pgood_hold gave no drop for any of its four controllers at any
+corner.
 
 The cost is an overshoot when EN rises on an output that is already at its
 trip. A copy of the pgood_hold deck at fast with 0.9 V in, no load and the
 output at 1.00 V (schematic, run by hand outside CI) peaked at 1.285 V,
 256 ns after EN rose, and came back to 1.006 V on average over 10 to 15 us.
-The peak stays under the 1.32 V rating of the thin-oxide devices of the
-always-on domain, but no row holds it. A shorter start needs the divider to
-settle faster than its 5.4 MOhm allow, which is not built.
+The peak stays under the 1.32 V limit of the thin-oxide devices of the
+always-on domain. The next section mends it.
+
+Enable on a charged output
+--------------------------
+
+With one detector output, the start hold kept DET low so that TRIP stayed
+low, and the ring ran blind on the same signal until the bias had settled.
+The detector now has a second output, STOP, which drives the ring. STOP and
+DET differ only during the start hold. Above the lockout STOP is high and
+DET low until READY rises, so the ring waits and TRIP stays low. Below the
+lockout both are low and the ring runs, and once VOUT passes the lockout
+STOP rises until READY. After READY both follow OUT3.
+
+READY is the start-hold ramp T squared up by two inverters. T is charged by
+a 0.15 x 40 um PMOS from the EN rail into an 11 x 11 um cap_cmim and
+discharged by an NMOS on ENB in power-down. XPO, which holds OUT3 high during
+the hold, takes READY as its gate, so OUT3 and STOP are released at the same
+moment. The STOP gate is an OR-AND-invert of ENB, LOW and the pair OUT3 and
+READY, with its pull-up on VOUT.
+
+The bench ``benches/enable.spice`` (bench enable, row vout_peak_enable, at
+most 1.10 V) runs two cases at 0.9 V with no load after EN rises. With
+charged=1 the macro regulates at 5 uA, EN falls at 2 us and rises again at
+4 us with the load removed. With charged=0, EN rises at 0.1 us on an output
+left at 0.55 V, below the lockout. Each case ends 3 us after EN, by when the
+burst after the hold has ended, and a run in which STOP is still low then
+prints 99. The attempts below ran on the schematic. The second to fourth ran
+in a scratch deck of the charged case at tt only, which raised EN at 2.5 us
+after 2 us low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - tt
+     - slow
+     - fast
+   * - DET into the ring, as before
+     - 1.267 V
+     - not run
+     - not run
+   * - STOP gate with its pull-up on VDET, READY from T through a copy of
+       XPO with a weak pull-down
+     - 1.200 V
+     - no operating point
+     - 1.141 V
+   * - STOP's pull-up on VOUT, READY from a second ramp of twice the
+       capacitance
+     - 1.141 V
+     - not run
+     - not run
+   * - READY squared by two inverters, XPO on READY, XCT 8 x 8 um
+     - 1.120 V
+     - not run
+     - not run
+   * - lead split reversed (5.9 x 5.9 um on the switched top, 3.5 x 3.5 um
+       on VOUT), XCT 11 x 11 um
+     - 1.045 V
+     - 1.035 V
+     - 1.060 V
+   * - XPS from the EN rail at 0.15 x 40 um (kept)
+     - 1.061 V
+     - 1.055 V
+     - 1.062 V
+
+The second and third attempts show the hold ending while XPO was still
+partly on: READY rose at T of about 0.45 V, and OUT3 stayed high while VOUT
+passed the trip until T had nearly reached VDET. The fourth shows the tap.
+In a core-only deck with the output held at 0.92 V, the tap's ratio fell
+to 0.19 of VOUT 0.2 us after EN and was still 0.284 at 0.6 us, so the
+comparator tripped late. With the split reversed the tap lands above its
+ratio and is within 1 % of it from 0.4 us after EN at tt, slow and fast.
+A tap above its ratio during the hold is harmless, because DET and STOP are
+held. READY then comes 0.68, 0.75 and 0.70 us after EN at tt, slow and fast.
+
+The detector_start bench prints stop_hold_ns, EN to STOP falling with the
+output held at 0.90 V, and stop_false_low_ns, the time STOP is low with the
+output held at 1.05 V, counted from 10 ns after EN rises. No row holds these
+two figures. In the CI run that the README names, with the core extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - vout_peak_enable, EN low for 2 us at 5 uA (V)
+     - 1.067
+     - 1.027
+     - 1.064
+   * - vout_peak_enable, from 0.55 V (V)
+     - 1.053
+     - 1.057
+     - 1.062
+   * - lowest output after EN, EN low for 2 us (V)
+     - 0.916
+     - 0.878
+     - 0.896
+   * - stop_hold_ns
+     - 689
+     - 1027
+     - 582
+   * - det_start_ns
+     - 820
+     - 1209
+     - 697
+   * - stop_false_low_ns
+     - 1.8
+     - 0
+     - 4.2
+   * - lockout release, lockout_v (V)
+     - 0.646
+     - 0.653
+     - 0.625
+
+stop_false_low_ns falls within the edge of EN itself, before STOP's pull-up
+has turned on and before the ring's own EN input has risen.
+
+The STOP gate's inputs add two gates to OUT3, which the third stage's weak
+current source pulls up. The detector's falling delay (to pump) rose from
+104, 152 and 66 ns to 124, 183 and 76 ns at tt, slow and fast, and with it
+the ripple at fast, 0.9 V and 5 uA from 74.5 to 87.0 mV and the droop at
+fast from 35.2 to 42.1 mV. Both stay inside their limits. The sigma of the
+regulation level over the 40 seeds rose from 6.48 to 7.15 mV, inside 8 mV.
 
 Layout of the core
 ------------------
@@ -1015,7 +1189,7 @@ Every parameter is given at VIN = 0.65 V (suffix _LO) and 0.9 V (_HI) and is
 linear in VIN between, held outside. With f the ring frequency, the model
 runs these equations:
 
-- The ring runs while EN is high and DET is low, and a phase of length
+- The ring runs while EN is high and STOP is low, and a phase of length
   1/(2f) once started always ends.
 - Each phase moves the charge I(VOUT)/(2f) into the output, with
   I(V) = min(Isat, (Voc - V)/Rout), never negative, taken at the start of the
@@ -1026,16 +1200,25 @@ runs these equations:
   once VOUT falls under the upper trip less the hysteresis. DET follows it
   after the rising delay (to stop) or the falling delay (to pump).
 - DET is low while EN is low, for the start time after EN rises, and while
-  VOUT is under the lockout release (0.65 V). TRIP equals DET.
+  VOUT is under the lockout release. TRIP equals DET.
+- STOP is high while EN is high, VOUT is at or above the lockout release and
+  either the hold time after EN has not passed or DET is high. Below the
+  lockout STOP is low.
 
 The model bench (``benches/model.py``, bench model) runs at each corner, with
 the cells that signoff gives it, the ring deck and the pump deck at both input
 ends, the detector and detector_start decks once (the detector runs from the
 output, so its figures serve both ends), a charging run of the output
-capacitor and the wakeup deck's circuit for 16 us. It then fits the parameters, runs the model
-with the controller in Icarus (``model/wakeup_tb.sv``) and measures both
-wake-ups with ``model/fit.py``'s ``wake_time``, the definition of the wakeup
-bench (1 us running mean within 3 % of its final value, and PGOOD high).
+capacitor, the enable deck's two cases at 0.9 V with no load, and the wakeup
+deck's circuit until 2.5 us after PGOOD rises. The pump deck runs without its
+start from an empty output (fromempty=0), which no parameter uses. It then
+fits the parameters, runs the model with the controller in Icarus
+(``model/wakeup_tb.sv``) and measures both wake-ups with ``model/fit.py``'s
+``wake_time``, the definition of the wakeup bench (1 us running mean within
+3 % of its final value, and PGOOD high). It runs the model through the
+enable deck's schedule (``model/enable_tb.sv``) and prints both peaks after
+EN, with peak_error_mv, the larger of the two differences, for the own row
+peak_model (at most 25 mV).
 
 .. list-table::
    :header-rows: 1
@@ -1059,6 +1242,10 @@ bench (1 us running mean within 3 % of its final value, and PGOOD high).
      - detector bench, delay_ns and delay_down_ns
    * - T_START
      - detector_start bench, det_start_ns
+   * - T_HOLD
+     - detector_start bench, stop_hold_ns
+   * - V_LOCKOUT
+     - detector bench, lockout_v
    * - C_OUT
      - charging slope of outcap under 1 uA
 
@@ -1090,37 +1277,45 @@ extracted. The detector's figures serve both input ends.
      - 18.4 / 102.2
      - 52.5 / 144.3
    * - VOC at 0.65 / 0.9 V (V)
-     - 1.124 / 1.545
+     - 1.125 / 1.545
      - 1.129 / 1.560
      - 1.110 / 1.521
    * - ROUT at 0.65 / 0.9 V (kOhm)
-     - 5.81 / 4.80
-     - 10.54 / 6.02
-     - 4.17 / 4.11
+     - 5.82 / 4.80
+     - 10.54 / 6.01
+     - 4.18 / 4.11
    * - IQ (uA)
      - 1.23
-     - 0.84
-     - 2.12
+     - 0.85
+     - 2.13
    * - V_TRIP (V)
-     - 1.0012
-     - 1.0018
-     - 1.0027
+     - 1.0013
+     - 1.0020
+     - 1.0029
    * - V_HYST (mV)
-     - 12.2
-     - 10.9
-     - 17.5
+     - 12.6
+     - 11.4
+     - 18.0
    * - DELAY_RISE (ns)
-     - 44.5
-     - 51.5
-     - 36.9
+     - 45.5
+     - 52.5
+     - 38.1
    * - DELAY_FALL (ns)
-     - 104.0
-     - 152.3
-     - 66.3
+     - 124.2
+     - 182.7
+     - 76.2
    * - T_START (ns)
-     - 809
-     - 1055
-     - 562
+     - 820
+     - 1209
+     - 697
+   * - T_HOLD (ns)
+     - 689
+     - 1027
+     - 582
+   * - V_LOCKOUT (V)
+     - 0.646
+     - 0.653
+     - 0.625
    * - C_OUT (pF)
      - 100.0
      - 110.0
@@ -1137,14 +1332,32 @@ extracted. The detector's figures serve both input ends.
      - 6.19 / 6.19
      - 10.94 / 11.44
      - 4.44 / 4.44
+   * - peak after EN low for 2 us, transistors / model (V)
+     - 1.067 / 1.053
+     - 1.027 / 1.050
+     - 1.064 / 1.060
+   * - peak after EN on 0.55 V, transistors / model (V)
+     - 1.053 / 1.053
+     - 1.057 / 1.047
+     - 1.062 / 1.055
 
 At tt and fast both wake-ups end on the same clock edge, the one that raises
 PGOOD, so they agree to within the record's step. At slow the running mean
 settles after PGOOD rises, and the model's constant current per phase
-arrives 0.5 us late. The model's start time is taken with the output held
-above the trip, where the tap settles slowly; with a rising output the
-circuit's burst after an enable on a charged output ends sooner, so the model
-overstates that overshoot.
+arrives 0.5 us late.
+
+The model's STOP is held for T_HOLD after EN and then follows the
+comparator, while DET waits for T_START. In the circuit both are released
+by READY, but with the output above the trip DET rises only once OUT3 has
+fallen, 130 to 180 ns later. A first version of the model let the ring run
+on DET, so it pumped blind between T_HOLD and T_START: the peak after EN low
+for 2 us at slow was 1.100 V against 1.027 V on the transistors (72.5 mV,
+first CI run of this change). The model's first burst after the hold
+overshoots by its rising delay at the pump's slope, 48 mV at slow, where
+the circuit overshoots by 25 mV, so peak_model is tightest there (23.4 mV
+against 25 mV). A hold timed from the output's first reach of the lockout
+matched an earlier detector, whose hold ramp ran from VOUT and stalled below
+the lockout; with the ramp on the EN rail the hold runs from EN.
 
 Planted faults
 --------------
@@ -1199,8 +1412,8 @@ The 40-seed run of the detector bench at tt on the schematic of the first
 cut (``signoff sim signoff/hoswake.toml detector --corner tt``) gave a sigma
 of 6.31 mV for the regulation level, against 8 mV. Only this total was
 measured, and the shares below are estimates. On the extracted core the row
-is judged by ``signoff run signoff/core.toml``, which gave 6.48 mV in the CI
-run that the README names.
+is judged by ``signoff run signoff/core.toml``, which gave 7.15 mV in the CI
+run that the README names (6.48 mV before the detector's STOP output).
 
 .. list-table::
    :header-rows: 1
@@ -1234,3 +1447,160 @@ run that the README names.
 The total is above the 6 mV design target and inside the 8 mV limit. The
 second stage takes the largest share, unlike the budget, because its devices
 are small to keep the loop delay down.
+
+CI time
+-------
+
+A clean-clone CI run of the finished specification took 212 to 237
+CPU-minutes (user plus system time of ``.ci/run``), most of it in
+pgood_hold (80, in 12 runs of 15 us), the model bench (41), wakeup (34),
+regulation (30), modes (21) and pump (20). CI has 120 minutes of wall time
+and a later machine may have two cores, so the budget is 130 CPU-minutes.
+No row, corner, case, seed or fault was dropped. The changes below ran
+first at one corner each, with the core extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - change
+   * - wakeup
+     - ``stop when`` pauses the run at the first rise of PGOOD, and it ends
+       2.5 us later (a 1 us running mean and a margin). The measurement
+       uses the linearized samples up to the last simulated time.
+   * - pgood_hold
+     - Four controllers, clocked 0, 62, 125 and 187 ns late, watch one TRIP
+       in one run a corner (``benches/pgood_phases.sv``), in place of one run
+       for each clock phase. The controller does not load the macro, so the
+       analog run is the same for every phase. The run ends 3.25 us after
+       the first PGOOD rises, so every controller is watched for at least
+       3 us. At slow the four rises came within 0.1 ns of the four separate
+       runs, with no drop.
+   * - model
+     - The transistor wake-up ends as the wakeup bench's does, and the pump
+       deck runs without its start from an empty output (fromempty=0).
+   * - regulation
+     - EN rises at 10 ns from a power-down operating point, and the figures
+       are taken over 3 to 13 us in place of 5 to 15 us.
+   * - droop
+     - The load step comes at 5 us, measured against the mean over 2 to
+       5 us, and the run ends at 9 us.
+   * - modes
+     - The re-wake case ends 6 us after EN rises. The ramp case ends 1.5 us
+       after VOUT first passes 0.97 V, no earlier than 11 us, and averages
+       the last microsecond.
+   * - every deck
+     - Only the nodes that a deck measures are saved, and the macro's decks
+       solve with KLU.
+
+Two tolerances changed. ngspice lowers trtol from 7 to 1 in any deck that
+holds XSPICE devices, here the controller's bridges, so wakeup, pgood_hold
+and the model bench's wake-up ran at a tighter truncation tolerance than
+every other deck. ``set xtrtol=7`` gives them the 7 of the others. The
+figures before and after, with the core extracted
+(``signoff sim signoff/hoswake.toml BENCH --corner CORNER`` on two copies of
+the tree):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - corner
+     - trtol 1
+     - trtol 7
+     - margin
+   * - t_wake_us
+     - slow
+     - 10.94
+     - 10.94
+     - 9.06 us
+   * - t_wake_us
+     - fast
+     - 4.4399
+     - 4.4397
+     - 15.6 us
+   * - vout_final_v
+     - slow
+     - 0.99563
+     - 0.99485
+     - 45.6 mV
+   * - vout_final_v
+     - fast
+     - 0.99562
+     - 0.99496
+     - 45.6 mV
+   * - pgood_drops, clock phase 0
+     - slow
+     - 0
+     - 0
+     - 0
+   * - pgood_rise_us, clock phase 0
+     - slow
+     - 4.7904
+     - 4.7902
+     - no row
+
+The largest move, 0.78 mV of vout_final_v at slow, is under a tenth of its
+margin. KLU in place of the default sparse solver gave the same regulation
+figures at tt, 0.65 V and 5 uA to four digits (ripple 31.641 and 31.645 mV,
+efficiency 33.777 % in both) and 11 % less CPU time.
+
+Three more changes were tried and dropped. reltol 1e-3 on the regulation
+deck moved the ripple at slow, 0.9 V and 5 uA from 80.0 to 69.1 mV, more
+than a tenth of its 20 mV margin. A maximum step of 2 ns on the regulation
+deck stopped with a time step too small at tt, and 5 ns saved 13 %. A
+maximum step of 0.5 ns on the pump deck saved 10 % at slow and moved
+iout_099_ua by 0.07 uA.
+
+The CI run that the README names took 129.3 CPU-minutes (user 128.4,
+system 0.9) and 19.3 minutes on 8 cores. Its first run, on a clean clone of
+e5573ea with a pgood_hold run for each clock phase, took 139.8 CPU-minutes
+and failed on the model's peak (see the section on the real-number model).
+The summed wall time of each bench's simulation runs in the named run, with
+up to eight running at once, shows where the time goes (its total is above
+the CPU time, because the runs shared the cores):
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - summed wall time (min)
+   * - model (its own simulations)
+     - 30
+     - 48.1
+   * - regulation
+     - 13
+     - 23.0
+   * - modes
+     - 3
+     - 16.8
+   * - pump
+     - 3
+     - 14.9
+   * - detector, 40 seeds (core)
+     - 40
+     - 14.7
+   * - wakeup
+     - 3
+     - 10.2
+   * - pgood_hold
+     - 3
+     - 6.7
+   * - enable
+     - 6
+     - 4.3
+   * - nonoverlap
+     - 3
+     - 4.0
+   * - droop
+     - 3
+     - 3.4
+   * - taper, detector, ring, detector_start, powerdown
+     - 15
+     - 5.6
+
+The margin to 130 CPU-minutes is small. The model bench repeats the pump,
+enable and wake-up runs of their own benches, because no bench takes
+another's results, and its two pump runs at 0.9 V are the largest single
+item.

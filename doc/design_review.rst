@@ -3,8 +3,9 @@ Hoswake design review
 
 The plan was reviewed against the specification before design work began,
 a second reading of the plan found two more cases, a review of the first
-transistor-level cut found five more, and a review of the drawn core found
-three. Each finding is listed with its failing
+transistor-level cut found five more, a review of the drawn core found
+three, and a review of the finished specification found five. One more row
+(V1) comes from reading the regulation figures. Each finding is listed with its failing
 case, the fix in this design, the bench or run that shows it and the figure
 that run gives today. Figures come from the CI run named in the README, with
 the core extracted, unless the table says otherwise.
@@ -39,7 +40,7 @@ Findings
        beyond cut-off at fast; NMOS on ENB hold PH1 and PH2 low.
      - powerdown bench at fast, row pd_current
      - 127.0 nA from VIN, most of it charging the empty output through the
-       start-up clamps; 19.4 nA from VCTL; plates at 1.6 uV
+       start-up clamps; 14.1 nA from VCTL; plates at 1.6 uV
    * - R3
      - A line through the open-circuit voltage and the short-circuit slope
        misses the pump current near 1 V.
@@ -55,14 +56,14 @@ Findings
      - Bias set at slow, a 7 x 7 um lead capacitor across the upper leg, and
        ripple judged at both input ends of every corner.
      - detector bench (delay_ns), row ripple
-     - delay 44.3 ns at tt; ripple 80.2 mV at slow and 74.5 mV at fast,
+     - delay 45.5 ns at tt; ripple 80.3 mV at slow and 87.0 mV at fast,
        both at 0.9 V and 5 uA
    * - R5
      - Comparator loads of 10 um2 bring the level sigma near 7.4 mV.
      - serious
      - NMOS loads of 6.3 x 6.3 um (40 um2), pair of 10 x 2 um.
      - row vout_sigma, 40 seeds of the detector bench at tt
-     - 6.48 mV, extracted core, from ``signoff run signoff/core.toml``
+     - 7.15 mV, extracted core, from ``signoff run signoff/core.toml``
    * - R6
      - PMOS wells on VOUT are forward-biased while VOUT starts from 0 V.
      - serious
@@ -70,7 +71,7 @@ Findings
        PMOS, with a third PMOS on the opposite plate and a 6 x 6 um coupling
        capacitor from the plate.
      - pump bench, row fwd_bias
-     - 0.228 V at tt, 0.211 V at slow, 0.270 V at fast; met
+     - 0.228 V at tt, 0.212 V at slow, 0.270 V at fast; met
    * - R7
      - NAND gates fed only by CK hold one phase high while CK rests low.
      - minor
@@ -101,8 +102,8 @@ Cases of the second reading
        period apart. A run at slow with the catch flop taken out also gave
        no drop, because the overshoot above the upper trip keeps each TRIP
        high longer than a clock period in this design.
-     - no drop at any corner or phase, since the detector calls for pumping
-       while it starts (G1)
+     - no drop for any of the four controllers at any corner; through the
+       detector's start hold the ring waits and TRIP stays low (G1, H1)
    * - 2
      - With RUN in both NAND gates, a stop request in the CK-low half ends P2
        at once, and a restart with CK low starts a runt P2.
@@ -146,8 +147,8 @@ Review of the first cut
      - serious
      - No circuit change was needed. The modes bench runs both cases.
      - modes bench, rows modes_plates, modes_rewake and modes_ramp
-     - plates at most 20.5 mV while EN is low (slow, 100 ns after EN
-       fell); re-wake 1.27 to 2.70 us; 0.995 to 0.998 V after the ramp
+     - plates at most 25.0 mV while EN is low (slow, 100 ns after EN
+       fell); re-wake 1.71 to 3.89 us; 0.994 to 0.999 V after the ramp
    * - F3
      - The ring and nonoverlap benches drove EN from 1.2 V at every corner.
      - minor
@@ -161,8 +162,10 @@ Review of the first cut
      - Rule: the datasheet states the input capacitance for a given VIN
        droop, with a run of the regulation deck at a high source impedance
        and that capacitor.
-     - not built yet; listed in signoff/pending as input_capacitor
-     - none
+     - ``make input-capacitor`` (bench input_capacitor of
+       ``datasheet/hoswake.toml``), outside CI
+     - 1 nF keeps VIN within 19.6 mV at slow, 0.9 V and 5 uA behind
+       1 kOhm, and within 19.1 mV behind 10 kOhm (commit af1b84b)
    * - F5
      - The pump is a saturated-switch current source, so Voc and Rout from
        two held points are not physical.
@@ -179,13 +182,13 @@ Review of the first cut
        output until its bias settles: 754 to 1763 ns with the output held at
        0.90 V, and one PGOOD drop at slow in pgood_hold.
      - serious
-     - Divider switch at the top and lead split, so the tap lands under its
-       ratio; comparator rail switched by a PMOS on ENB, so the bias starts
-       from 0 V; a start hold on OUT3 while the stages come up. Redrawn in
-       the core.
+     - Divider switch at the top, so the divider rests at 0 V; comparator
+       rail switched by a PMOS on ENB, so the bias starts from 0 V; a start
+       hold on OUT3 while the stages come up, now released by READY (H1).
+       Redrawn in the core.
      - detector bench, row det_false_high; row pgood_hold
-     - det_false_high 0 ns at every corner; pgood_hold 0 drops at all
-       twelve points
+     - det_false_high 0 ns at every corner; pgood_hold no drop for any of
+       its four controllers at any corner
    * - G2
      - `.ci/run` installed pytest with pip into the first python3 on PATH,
        which a distribution's Python refuses.
@@ -195,7 +198,7 @@ Review of the first cut
      - `.ci/run` on a clean clone with an empty HOME and PATH reduced to the
        system directories
      - the CI run that the README names, with HOME empty and PATH
-       /usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin: 75
+       /usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin: 88
        unit tests passed
    * - G3
      - Power-down input current at fast rose from 14.4 to 127 nA with the
@@ -205,4 +208,69 @@ Review of the first cut
        every part of the specification stands.
      - powerdown bench at fast, row pd_current
      - 127.0 nA at fast, met
+   * - H1
+     - EN rising on a charged output pumped blind through the detector's
+       start hold: 1.267 V at fast and 0.9 V, 1.141 V at tt after EN was low
+       for 2 us at 5 uA.
+     - serious
+     - The detector has a second output, STOP, for the ring. Above the
+       lockout it is high until READY, T squared by two inverters, and after
+       READY it equals DET. The hold ramp runs from the EN rail, and the lead
+       split lets the tap settle within 1 % before READY. Redrawn in the
+       core.
+     - enable bench, row vout_peak_enable; detector_start bench, row
+       det_false_high; row pgood_hold
+     - vout_peak_enable 1.067, 1.057 and 1.064 V at tt, slow and fast
+       (limit 1.10 V); det_false_high 0 ns; pgood_hold no drop
+   * - H2
+     - CI took 115 of its 120 minutes on 2 cores, 221 to 237 CPU-minutes.
+     - serious
+     - Runs with the controller end 2.5 or 3 us after PGOOD rises, at
+       trtol 7; charged-output runs start from power-down at 10 ns; the
+       regulation window starts at 3 us, the droop step at 5 us and the
+       modes ramp ends once settled; decks save only what they measure; the
+       pump deck skips its start from an empty output in the model bench;
+       KLU solves the macro's decks.
+     - `time .ci/run` on a clean clone
+     - 129.3 CPU-minutes (user 128.4, system 0.9) and 19.3 minutes on 8
+       cores
+   * - H3
+     - The model rose 0.486 V at fast after an enable on a charged output,
+       against 0.333 V on the transistors.
+     - minor
+     - The model's ring takes STOP, held above the lockout for the hold
+       time after EN.
+     - model bench, row peak_model
+     - peak_model 14.3, 23.4 and 7.2 mV at tt, slow and fast
+   * - H4
+     - The flow script fixed FLOW_HOME, the input-capacitor target typed in
+       its burst currents, the model bench typed in the lockout and the
+       README gave its results late.
+     - minor
+     - FLOW_HOME only as a default; the input-capacitor deck measures its
+       mean input current behind 10 Ohm first; the model bench takes
+       lockout_v from the detector bench; the README opens with the design
+       and its results.
+     - `make input-capacitor`; model bench
+     - lockout_v 0.646, 0.653 and 0.625 V at tt, slow and fast; the
+       input-capacitor deck measured 18.4 uA at fast and 15.7 uA at slow
+       (outside CI)
+   * - H5
+     - The datasheet rated the thin oxide by a figure that no kit file
+       states.
+     - minor
+     - The datasheet cites the kit's model cards (1.6 V on VGS to VSB) and
+       states the 1.32 V that the design holds itself to. The untried fix of
+       vox is the fourth attempt, with the doubler's open rows.
+     - datasheet; row vox
+     - vox 1.40, 1.29 and 1.50 V at tt, slow and fast; missed and listed
+   * - V1
+     - The level shifter drew 5.32 uA from VCTL at fast, 0.65 V and 5 uA,
+       against a 200 nA budget, from its output inverter left half on while
+       a 50 um load slowly lifted SHIFT.
+     - minor
+     - The load is gated by DET (0.15 x 2 um).
+     - regulation bench (ictl_ua), detector bench (ls_ictl_na)
+     - VCTL current in regulation 8 to 249 nA; level shifter with DET high
+       0.008 to 37.8 nA
 

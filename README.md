@@ -6,17 +6,99 @@ domain, within 20 us of enable. A cross-coupled voltage doubler is clocked by
 a ring oscillator on the input rail, and a detector supplied from the output
 stops the ring while the output is above its upper trip, so the pump runs only
 while the output sags. A power-good controller in the 1.2 V control domain
-watches the detector.
+watches the detector. The detector's two outputs, STOP for the ring and DET
+for the level shifter and so TRIP, differ only while its bias settles after
+an enable on a charged output, when the ring waits and TRIP stays low.
 
 ```
  VIN 0.65-0.9 V                                                              VOUT 1.00 V
    |                                                                             |
  powergate --VSW--> ring_osc --CK,RUN,TAP--> nonoverlap --P1,P2--> taper x2 --PH1,PH2--> doubler --+-- outcap 100 pF
-   ^ EN, ENB          ^ STOP                                                                     |
-                      +--------------- DET (high stops the ring) <------ detector <--------------+
-                                             |                              ^ VREF 0.30 V
-                                             +--> ls_det --TRIP--> pgood_ctrl (4 MHz) --> PGOOD
+   ^ EN, ENB          ^                                                                          |
+                      +--------------- STOP (high stops the ring) <----- detector <--------------+
+                                                                            |   ^ VREF 0.30 V
+                                                                           DET
+                                                                            v
+                                 PGOOD <-- pgood_ctrl (4 MHz) <-- TRIP -- ls_det
 ```
+
+## Results
+
+The figures were made by `.ci/run` on a clean clone of commit 48354b9, with
+HOME empty and PATH reduced to the system directories (the `signoff run` of
+each configuration inside it, read from its `spec/values.csv`). It took
+19.3 minutes on 8 cores and 129.3 CPU-minutes (user 128.4, system 0.9),
+against a budget of 130. Corners are tt (0.75 V, 27 C), slow (ss, 0.65 V,
+0 C, wcs passives) and fast (ff, 0.9 V, 85 C, bcs passives). Where a row
+runs at several input and load points, the worst figure of each corner is
+given, or the range for a row with two limits. The source column says
+whether the row's bench holds the core: "extracted" rows ran on the core
+extracted by signoff with capacitance only, and the other blocks on their
+schematics; "schematic" rows hold no drawn block; "model" rows compare the
+real-number model with such a run. The controller's rows stand in the tt
+column alone: its bench and reset test run the RTL in Icarus, and the flow
+times its own slow and fast Liberty corners.
+
+| row | limit | tt | slow | fast | source | status |
+|---|---|---|---|---|---|---|
+| vout_mean (V) | 0.95 to 1.05 | 0.997 to 1.02 | 0.995 to 1.02 | 0.994 to 1.01 | extracted | met |
+| ripple (mV) | at most 100 | 77.4 | 80.3 | 87.0 | extracted | met |
+| wakeup (us) | at most 20 | 6.19 | 10.9 | 4.44 | extracted | met |
+| pd_current (nA) | at most 250 |  |  | 127 | extracted | met |
+| iq (uA) | at most 12 | 3.39 |  |  | extracted | met |
+| efficiency (%), stretch | at least 25 | 33.8 |  |  | extracted | met |
+| droop (mV), stretch | at most 50 | 26.9 | 16.4 | 42.1 | extracted | met |
+| function_tt (V) | 0.95 to 1.05 | 0.997 |  |  | extracted | met |
+| function (V) | 0.95 to 1.05 | 0.997 | 0.996 | 0.995 | extracted | met |
+| startup (V) | at least 0.95 | 1.00 | 1.00 | 1.00 | extracted | met |
+| model_agreement (%) | at most 10 | 0.05 | 4.54 | 0.07 | model, extracted | met |
+| logic_bench (failures) | at most 0 | 0 |  |  | RTL with the model | met |
+| logic_reset (unknown outputs) | at most 0 | 0 |  |  | RTL | met |
+| flow_setup_slack (ns) | at least 0 | 4.63 |  |  | routed, slow and fast Liberty | met |
+| flow_hold_slack (ns) | at least 0 | 0.099 |  |  | routed, slow and fast Liberty | met |
+| flow_violations | at most 0 | 0 |  |  | routed | met |
+
+The project adds rows of its own for the block budgets of the architecture,
+the mode changes, the detector's start, an enable on a charged output and
+the model's pump and peak.
+
+| row | limit | tt | slow | fast | source | status |
+|---|---|---|---|---|---|---|
+| pump_iout (uA) | at least 12 |  | 13.2 |  | extracted | met |
+| det_false_high (ns) | at most 0 | 0 | 0 | 0 | extracted | met |
+| vout_peak_enable (V) | at most 1.10 | 1.067 | 1.057 | 1.064 | extracted | met |
+| pump_model (%) | at most 10 | 4.52 | 4.60 | 8.23 | model, extracted | met |
+| peak_model (mV) | at most 25 | 14.3 | 23.4 | 7.24 | model, extracted | met |
+| fwd_bias (V) | at most 0.3 | 0.228 | 0.212 | 0.270 | extracted | met |
+| vox (V) | at most 1.32 | 1.40 | 1.29 | 1.50 | extracted | missed, pending |
+| ring_frequency (MHz) | at least 25 |  | 29.9 |  | schematic | met |
+| dead_time (%) | at most 5 | 1.44 | 3.25 | 0.753 | schematic | met |
+| vsw_droop (mV) | at most 30 | 12.6 | 2.76 | 24.8 | extracted | met |
+| stop_phase (%) | at least 90 | 95.5 | 90.4 | 98.2 | schematic | met |
+| dead_positive (ns) | at least 0 | 0.255 | 1.09 | 0.092 | schematic | met |
+| pgood_hold (drops) | at most 0 | 0 | 0 | 0 | extracted | met |
+| ring_rest (V) | at most 0.05 | 1.2e-06 | 1.7e-06 | 9.2e-06 | schematic | met |
+| plates_off (V) | at most 0.05 | 3.0e-08 | 3.1e-09 | 1.6e-06 | extracted | met |
+| modes_plates (V) | at most 0.05 | 1.8e-04 | 2.5e-02 | 3.9e-05 | extracted | met |
+| modes_rewake (us) | at most 20 | 2.18 | 3.89 | 1.71 | extracted | met |
+| modes_ramp (V) | 0.95 to 1.05 | 0.999 | 0.996 | 0.994 | extracted | met |
+
+The rows of the drawn core, from `signoff run signoff/core.toml`:
+
+| row | limit | tt | slow | fast | source | status |
+|---|---|---|---|---|---|---|
+| vout_sigma (mV), 40 seeds | at most 8 | 7.15 |  |  | extracted | met |
+
+vox misses at tt and fast on the first plate edge after rest; the design
+notes give the attempts. The ripple at fast, 0.9 V and 5 uA rose from 74.5
+to 87.0 mV with the detector's STOP gate, whose inputs load OUT3, and the
+regulation level's sigma from 6.48 to 7.15 mV; both rows stay met.
+
+Outside CI, `make crossings` runs the ring, nonoverlap, taper, pump and
+detector benches at three crossings of the ranges; its figures are in the
+design notes. There the pump gives 10.7 uA at 0.99 V at ss, 0 C and
+0.65 V with bcs passives, under its 12 uA budget, and this stays on the
+pending list.
 
 ## Pins
 
@@ -46,14 +128,15 @@ are given at 0.65 V and 0.9 V in (suffixes `_LO` and `_HI`) and are linear in
 VIN between. The defaults are the typical corner, and `model/hoswake_params.svh`
 holds the same set as a macro for an instance's parameter list. PGOOD comes
 from `rtl/pgood_ctrl.sv` on the 4 MHz control clock, as in
-`model/hoswake_harness.sv`, which the model's wake-up and long-record
-testbenches share and which includes `hoswake_params.svh` by name. Icarus
+`model/hoswake_harness.sv`, which the model's wake-up, enable and
+long-record testbenches share and which includes `hoswake_params.svh` by name. Icarus
 takes the first such file on its `-I` path, so the model bench's generated
 file wins there; a simulator that searches the including file's folder first
 would take the typical file in `model/` instead. The bench `model` of
 `signoff/hoswake.toml` fits the parameters at each corner from the block
-benches and compares the model's wake-up with the transistors'. Its
-equations and parameter tables are in `doc/design_notes.rst`.
+benches and compares the model's wake-up, and its peak after an enable on a
+charged output (`model/enable_tb.sv`), with the transistors'. Its equations
+and parameter tables are in `doc/design_notes.rst`.
 
 ## Controller
 
@@ -90,8 +173,9 @@ kit's PCells with hand-placed metal: `layout/doubler.py` on the left,
 - The ten divider units sit in one interdigitated row with a dummy at each
   end, beside the six bias units.
 - The detector's start devices (the divider switch at the top, the split lead
-  capacitor, the switch of the comparator rail and the start hold) sit inside
-  the detector's outline.
+  capacitor, the switch of the comparator rail, the start hold with its
+  40 um ramp PMOS in a well on EN, the READY inverters and the STOP gate
+  under the 11 um hold capacitor) sit inside the detector's outline.
 - Every port is labelled on Metal2 in the top cell.
 
 Both blocks draw through `layout/pen.py`, and `layout/xor.py` compares two
@@ -99,84 +183,10 @@ GDS files layer by layer.
 
 DRC and LVS are signoff's, in `signoff run signoff/core.toml`. Its drc runs
 the kit's main deck and its maximal deck, whose rules include LU.b and the
-wide-line spacing rules (M1.e, M1.f, M2.e to M5.f, TM2.bR); the CI run's
-`build/signoff/core/drc/back.log` shows LU.b, M1.e and TM2.bR executed, and
-the check found no violation. The project writes no script of its own for
+wide-line spacing rules (M1.e, M1.f, M2.e to M5.f, TM2.bR); in the CI run
+named above `build/signoff/core/drc/front.log` shows LU.b executed and
+`back.log` M1.e and TM2.bR, and the check found no violation. The project writes no script of its own for
 those rules.
-
-## Results
-
-The figures were made by `.ci/run` on a clean clone of commit cb3dac2, with
-HOME empty and PATH reduced to the system directories (the `signoff run` of
-each configuration inside it, read from its `spec/values.csv`). Corners are
-tt (0.75 V, 27 C), slow (ss, 0.65 V, 0 C, wcs passives) and fast (ff, 0.9 V,
-85 C, bcs passives). Where a row runs at several input and load points, the
-worst figure of each corner is given, or the range for a row with two
-limits. The source column says whether the row's bench holds the core:
-"extracted" rows ran on the core extracted by signoff with capacitance only,
-and the other blocks on their schematics; "schematic" rows hold no drawn
-block; "model" rows compare the real-number model with such a run. The
-controller's rows stand in the tt column alone: its bench and reset test run
-the RTL in Icarus, and the flow times its own slow and fast Liberty corners.
-
-| row | limit | tt | slow | fast | source | status |
-|---|---|---|---|---|---|---|
-| vout_mean (V) | 0.95 to 1.05 | 0.998 to 1.02 | 0.995 to 1.02 | 0.993 to 1.02 | extracted | met |
-| ripple (mV) | at most 100 | 77.8 | 80.2 | 74.5 | extracted | met |
-| wakeup (us) | at most 20 | 6.19 | 10.9 | 4.44 | extracted | met |
-| pd_current (nA) | at most 250 |  |  | 127 | extracted | met |
-| iq (uA) | at most 12 | 4.34 |  |  | extracted | met |
-| efficiency (%), stretch | at least 25 | 33.9 |  |  | extracted | met |
-| droop (mV), stretch | at most 50 | 20.7 | 16.4 | 35.2 | extracted | met |
-| function_tt (V) | 0.95 to 1.05 | 0.998 |  |  | extracted | met |
-| function (V) | 0.95 to 1.05 | 0.998 | 0.996 | 0.996 | extracted | met |
-| startup (V) | at least 0.95 | 1.00 | 1.00 | 1.00 | extracted | met |
-| model_agreement (%) | at most 10 | 0.05 | 4.54 | 0.07 | model, extracted | met |
-| logic_bench (failures) | at most 0 | 0 |  |  | RTL with the model | met |
-| logic_reset (unknown outputs) | at most 0 | 0 |  |  | RTL | met |
-| flow_setup_slack (ns) | at least 0 | 4.63 |  |  | routed, slow and fast Liberty | met |
-| flow_hold_slack (ns) | at least 0 | 0.099 |  |  | routed, slow and fast Liberty | met |
-| flow_violations | at most 0 | 0 |  |  | routed | met |
-
-The project adds rows of its own for the block budgets of the architecture,
-the mode changes, the detector's start and the model's pump.
-
-| row | limit | tt | slow | fast | source | status |
-|---|---|---|---|---|---|---|
-| pump_iout (uA) | at least 12 |  | 13.2 |  | extracted | met |
-| det_false_high (ns) | at most 0 | 0 | 0 | 0 | extracted | met |
-| pump_model (%) | at most 10 | 4.51 | 4.60 | 8.23 | model, extracted | met |
-| fwd_bias (V) | at most 0.3 | 0.228 | 0.212 | 0.270 | extracted | met |
-| vox (V) | at most 1.32 | 1.40 | 1.29 | 1.50 | extracted | missed, pending |
-| ring_frequency (MHz) | at least 25 |  | 29.9 |  | schematic | met |
-| dead_time (%) | at most 5 | 1.44 | 3.25 | 0.753 | schematic | met |
-| vsw_droop (mV) | at most 30 | 12.6 | 2.76 | 24.8 | extracted | met |
-| stop_phase (%) | at least 90 | 95.5 | 90.4 | 98.2 | schematic | met |
-| dead_positive (ns) | at least 0 | 0.256 | 1.09 | 0.092 | schematic | met |
-| pgood_hold (drops) | at most 0 | 0 | 0 | 0 | extracted | met |
-| ring_rest (V) | at most 0.05 | 1.2e-06 | 1.7e-06 | 9.2e-06 | schematic | met |
-| plates_off (V) | at most 0.05 | 3.0e-08 | 3.1e-09 | 1.6e-06 | extracted | met |
-| modes_plates (V) | at most 0.05 | 7.5e-05 | 2.1e-02 | 1.7e-05 | extracted | met |
-| modes_rewake (us) | at most 20 | 1.56 | 2.69 | 1.27 | extracted | met |
-| modes_ramp (V) | 0.95 to 1.05 | 0.998 | 0.996 | 0.995 | extracted | met |
-
-The rows of the drawn core, from `signoff run signoff/core.toml`:
-
-| row | limit | tt | slow | fast | source | status |
-|---|---|---|---|---|---|---|
-| vout_sigma (mV), 40 seeds | at most 8 | 6.48 |  |  | extracted | met |
-
-vox misses at tt and fast on the first plate edge after rest; the design
-notes give the attempts. When EN rises on an output already at its trip, the
-detector now calls for pumping while it starts, so the pump runs on for
-about 0.25 us: a copy of the pgood_hold deck at fast, 0.9 V and no load
-peaked at 1.285 V (schematic, outside CI), which no row holds.
-
-Outside CI, `make crossings` runs the ring, nonoverlap, taper, pump and
-detector benches at three crossings of the ranges; its figures are in the
-design notes. There the pump gives 10.7 uA at 0.99 V at ss, 0 C and
-0.65 V with bcs passives, under its 12 uA budget, and this stays on the
-pending list.
 
 ## Running
 
@@ -194,12 +204,14 @@ and wake-up measurement, then `signoff run` on each configuration in
 `.ci/run` installs what the tests need (make, and pytest and numpy from the
 distribution's packages for `/usr/bin/python3`) and calls `make test` after a
 clean build, which draws the core. It passes with an empty HOME and PATH
-reduced to the system directories. The CI run named above took 30 minutes
-on 8 cores (212 CPU-minutes).
+reduced to the system directories. The CI run named above took 19.3
+minutes on 8 cores and 129.3 CPU-minutes; the design notes (section CI time)
+give where the time goes. A 2-core machine takes about four times the wall
+time, within CI's 120 minutes.
 
 | target | does |
 |---|---|
-| build | the controller for Icarus and the core's GDS |
+| build | the controller for Icarus (one and four instances) and the core's GDS |
 | layout | the core's GDS, `build/layout/core.gds` |
 | picture | `doc/core.png` from the GDS |
 | sim | the wake-up bench at tt |
@@ -226,10 +238,11 @@ controller's low count (logic_bench).
 
 - `doc/datasheet.rst` is the datasheet.
 - `doc/design_review.rst` holds the review table of the plan, the cases of
-  its second reading and the findings of the reviews of the first cut and of
-  the drawn core.
+  its second reading and the findings of the reviews of the first cut, of
+  the drawn core and of the finished specification.
 - `doc/design_notes.rst` holds the departures from the architecture, each
   design failure with its cause and fix, the attempts on forward bias and
-  oxide stress, the mode changes, the detector's start, the layout, what
-  extraction moved, the crossings, the real-number model with its equations
-  and parameters, the planted faults and the mismatch budget.
+  oxide stress, the mode changes, the detector's start, an enable on a
+  charged output, the layout, what extraction moved, the crossings, the
+  real-number model with its equations and parameters, the planted faults,
+  the mismatch budget and the CI time.

@@ -284,6 +284,23 @@ Design failures
        to the requested stop time and fills the rest with zeros.
      - The measurements use the linearized samples up to the last simulated
        time only.
+   * - model
+     - The model's ring ran on DET, which waits for T_START, so it pumped
+       blind between T_HOLD and T_START and peaked 72.5 mV above the
+       transistors at slow (first CI run of this change).
+     - The model's STOP follows the comparator once T_HOLD has passed.
+   * - logic bench
+     - With the model's parameters from the new detector, the directed
+       check of the overload fall expected PGOOD one edge early: a TRIP high
+       that rose and fell between two edges counts at the next edge, as the
+       controller and the bench's own reference have it.
+     - The directed fall checks count such a high at the next edge.
+   * - input-capacitor deck
+     - The calibration run behind 10 Ohm restored the harvester's
+       resistance from a ``.csparam`` copy, which ``reset`` had recomputed
+       from the 10 Ohm, so both resistances ran at 10 Ohm.
+     - A parameter selects the calibration, and the harvester's resistance
+       is never changed.
 
 Forward bias of the doubler wells
 ---------------------------------

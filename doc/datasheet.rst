@@ -435,10 +435,10 @@ Typical curves
 ``make plots`` runs the benches and the model, keeps their data under
 ``build/plots/`` and draws these curves with ``doc/plots.py``, which stamps
 each picture as generated. The curves below were drawn on the tree of commit
-4bedd9d, with the core extracted and the other blocks on their schematics,
-outside CI. That was before the level shifter's load changed, which moved
-the figures of these benches by under 0.5 % (the efficiency at tt, 0.65 V
-and 5 uA is 34.06 % in the curves and 33.95 % in the table).
+52f80eb, whose circuits and benches are those of the CI run named under
+Electrical characteristics, with the core extracted and the other blocks on
+their schematics, outside CI. Their wake-up times and their regulation
+figures at 5 uA equal that run's.
 
 .. image:: wakeup.png
    :alt: wake-up of VOUT and PGOOD at tt, slow and fast
@@ -456,8 +456,8 @@ overshoots further past the upper trip, and the bursts are fewer.
 .. image:: efficiency.png
    :alt: efficiency against load at 0.65 V and 0.9 V in
 
-Efficiency at tt, output power over input power with VCTL excluded, over the
-last 10 us of each regulation run. At light load the detector's own
+Efficiency at tt, output power over input power with VCTL excluded, over
+3 to 13 us of each regulation run. At light load the detector's own
 current (1.23 uA at tt) is a large share of what the pump delivers, and the
 window holds only 3 to 12 bursts, so these points are coarse.
 
@@ -467,9 +467,9 @@ window holds only 3 to 12 bursts, so these points are coarse.
 A 1 ms record of the real-number model at tt with 0.65 V in, drawn from the
 model and not from transistors. EN rises at 1 us, the load steps from 0 to
 5 uA at 150 us and to 1 uA at 400 us, EN is low from 600 to 640 us, and the
-load falls to 0 at 850 us. PGOOD rises 5.5 us after EN and again 3.8 us
-after EN returns. While EN is low the load drains the output to 0.61 V. No
-CI run covers this record on transistors.
+load falls to 0 at 850 us. PGOOD rises 5.5 us after EN and again 4.3 us
+after EN returns, on an output that the load has drained to 0.60 V, below
+the lockout. No CI run covers this record on transistors.
 
 Input capacitor
 ---------------

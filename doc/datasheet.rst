@@ -435,7 +435,7 @@ Typical curves
 ``make plots`` runs the benches and the model, keeps their data under
 ``build/plots/`` and draws these curves with ``doc/plots.py``, which stamps
 each picture as generated. The curves below were drawn on the tree of commit
-52f80eb, whose circuits and benches are those of the CI run named under
+a81778a, whose circuits and benches are those of the CI run named under
 Electrical characteristics, with the core extracted and the other blocks on
 their schematics, outside CI. Their wake-up times and their regulation
 figures at 5 uA equal that run's.

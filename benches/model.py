@@ -154,9 +154,10 @@ def block_runs(vdd):
     pump = set_param(body(bench("pump")), "fromempty", 0, "the pump deck")
     for end, vin in VIN_ENDS.items():
         runs[f"pump_{end}"] = ({"vdd": vin}, pump, "model pump")
+    enable = body(bench("enable"))
     for case, charged in ENABLE_CASES.items():
         runs[f"enable_{case}"] = ({"vdd": ENABLE_VDD, "iload": ENABLE_ILOAD},
-                                  set_param(body(bench("enable")), "charged", charged, "the enable deck"),
+                                  set_param(enable, "charged", charged, "the enable deck"),
                                   "model enable")
     for end, vin in VIN_ENDS.items():
         runs[f"ring_{end}"] = ({"vdd": vin}, body(bench("ring")), "model ring")

@@ -35,8 +35,8 @@ xphase vsw 0 ck run p1 p2 tap nonoverlap
 * buffers, flying-capacitor plates and macro wiring
 xbuf1 vsw 0 enb p1 ph1 taper
 xbuf2 vsw 0 enb p2 ph2 taper
-xplate1 ph1 0 cap_cmim w=36u l=36u
-xplate2 ph2 0 cap_cmim w=36u l=36u
+xplate1 ph1 0 cap_cmim w=38u l=38u
+xplate2 ph2 0 cap_cmim w=38u l=38u
 cph1 ph1 0 100f
 cph2 ph2 0 100f
 cp1 p1 0 3f

@@ -1,7 +1,7 @@
 .subckt doubler VIN VOUT VSS PH1 PH2
-* flying capacitors, 1.94 pF each
-XC1 TOP1 PH1 cap_cmim w=36u l=36u
-XC2 TOP2 PH2 cap_cmim w=36u l=36u
+* flying capacitors, 2.17 pF each, for the pump at ss, 0 c and bcs
+XC1 TOP1 PH1 cap_cmim w=38u l=38u
+XC2 TOP2 PH2 cap_cmim w=38u l=38u
 
 * charge switches, l=0.5u keeps vt near long channel at ss and 0 c
 XN1 TOP1 TOP2 VIN VSS sg13_lv_nmos w=2u l=0.5u m=6

@@ -4,6 +4,8 @@ from pen import Pen
 
 WIDTH = 104.0
 HEIGHT = 40.2
+# the 38 um capacitors reach 2 um past each side
+EDGE = WIDTH + 2.0
 RAIL = (38.0, 40.4)
 SPINE = (50.9, 53.1)
 COLLECTOR = (49.2, 49.9)
@@ -45,7 +47,7 @@ def tap(pen, x, y1, y2):
 
 def half(pen):
     # flying capacitor and top-plate rail
-    pen.place("cmim", 0.6, 3.6, w="36u", l="36u")
+    pen.place("cmim", -1.4, 3.6, w="38u", l="38u")
     pen.rect("tm1", 30.0, 3.96, RAIL[1], 39.24)
     pen.rect("m5", RAIL[0], 3.0, RAIL[1], HEIGHT)
     for x in (38.3, 39.14):
@@ -139,22 +141,22 @@ def draw(layout, cell):
     pen.place("ptap1", 41.8, 3.3, w="20.4u", l="0.8u")
     pen.grid("v1", 41.9, 3.38, 47.5, 4.02, space=0.22, margin=0.05)
     pen.grid("v1", 56.5, 3.38, 62.1, 4.02, space=0.22, margin=0.05)
-    pen.rect("m2", 56.4, 3.2, WIDTH, 4.9)
-    pen.rect("m2", 66.5, 3.2, WIDTH, 7.2)
+    pen.rect("m2", 56.4, 3.2, EDGE, 4.9)
+    pen.rect("m2", 66.5, 3.2, EDGE, 7.2)
     pen.rect("m3", 41.4, 3.3, 62.6, 4.05)
     pen.grid("v2", 41.4, 3.3, 47.6, 4.05)
     pen.grid("v2", 56.4, 3.3, 62.6, 4.05)
 
     # output spine, under the second capacitor to the right edge
     pen.rect("m2", SPINE[0], 9.45, SPINE[1], 39.0)
-    pen.rect("m2", SPINE[0], 35.0, WIDTH, 39.0)
+    pen.rect("m2", SPINE[0], 35.0, EDGE, 39.0)
 
     return {
         "VIN": pen.rect("m2", 48.2, 0.0, 55.8, 6.05),
         "VSS": pen.rect("m2", 41.4, 0.0, 47.6, 4.1),
         "PH1": db.DBox(10.0, 0.0, 26.0, 2.8),
         "PH2": db.DBox(WIDTH - 26.0, 0.0, WIDTH - 10.0, 2.8),
-        "VOUT": db.DBox(WIDTH - 4.0, 35.0, WIDTH, 39.0),
+        "VOUT": db.DBox(EDGE - 4.0, 35.0, EDGE, 39.0),
         # second vss port, facing the detector
-        "VSS_RIGHT": db.DBox(WIDTH - 4.0, 3.2, WIDTH, 7.2),
+        "VSS_RIGHT": db.DBox(EDGE - 4.0, 3.2, EDGE, 7.2),
     }

@@ -193,6 +193,7 @@ def parameters(results):
         values[f"ISAT_{end}"] = knee.isat
         values[f"VOC_{end}"] = knee.voc
         values[f"ROUT_{end}"] = knee.rout
+        values[f"T_SOFT_{end}"] = need(pump, "soft_start_ns", "pump") * 1e-9
         values.update({f"{name}_{end}": value for name, value in shared.items()})
     values["V_LOCKOUT"] = need(detector, "lockout_v", "detector")
     values["C_OUT"] = need(results["capacitor"], "cout_pf", "capacitor") * 1e-12

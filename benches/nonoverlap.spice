@@ -50,29 +50,39 @@ tran 0.05n 5543n 0 0.2n
 
 let half = 0.5 * v(vsw)[length(v(vsw)) - 1]
 
+* the ring's latch settles while the supply rises with EN low, so the figures
+* count from EN, as VSW rises only after EN in the macro
+let start = 10n
+
 * running period and dead times, first run
-meas tran t_start when v(p1)=$&half rise=2
-meas tran t_end when v(p1)=$&half rise=4
+meas tran t_start when v(p1)=$&half rise=2 td=$&start
+meas tran t_end when v(p1)=$&half rise=4 td=$&start
 let period_ns = 1e9 * (t_end - t_start) / 2
-meas tran dead_12 trig v(p1) val=$&half fall=2 targ v(p2) val=$&half rise=2
-meas tran dead_21 trig v(p2) val=$&half fall=2 targ v(p1) val=$&half rise=3
-let dead_12_ns = 1e9 * dead_12
-let dead_21_ns = 1e9 * dead_21
+* each dead time from a phase's fall to the next rise of the other
+meas tran fall_1 when v(p1)=$&half fall=2 td=$&start
+meas tran rise_2 when v(p2)=$&half rise=1 td=$&fall_1
+meas tran fall_2 when v(p2)=$&half fall=2 td=$&start
+meas tran rise_1 when v(p1)=$&half rise=1 td=$&fall_2
+let dead_12_ns = 1e9 * (rise_2 - fall_1)
+let dead_21_ns = 1e9 * (rise_1 - fall_2)
 let dead_ns = min(dead_12_ns, dead_21_ns)
 let dead_pct = 100 * dead_ns / period_ns
 
 * both phases high at once anywhere in the run
-let lower = 0.5 * (v(p1) + v(p2) - abs(v(p1) - v(p2)))
+let running = time ge start
+let lower = 0.5 * (v(p1) + v(p2) - abs(v(p1) - v(p2))) * running
 let overlap_v = vecmax(lower)
 
 * shortest pulses over every stop and restart
 let high1 = v(p1) gt half
 let high2 = v(p2) gt half
 let points = length(high1)
-let rises1 = high1[1, points - 1] * (1 - high1[0, points - 2])
-let rises2 = high2[1, points - 1] * (1 - high2[0, points - 2])
+let rises1 = high1[1, points - 1] * (1 - high1[0, points - 2]) * running[1, points - 1]
+let rises2 = high2[1, points - 1] * (1 - high2[0, points - 2]) * running[1, points - 1]
 let count1 = mean(rises1) * (points - 1)
 let count2 = mean(rises2) * (points - 1)
+* p2 rests high, so its last pulse has no fall and is left out
+let count2 = count2 - high2[points - 1]
 let widths = vector(2)
 let phase = 0
 while phase lt 2
@@ -88,8 +98,8 @@ while phase lt 2
     let least = 1e3
     let k = 1
     while k le count
-      meas tran up when wave=$&half rise=$&k
-      meas tran down when wave=$&half fall=$&k
+      meas tran up when wave=$&half rise=$&k td=$&start
+      meas tran down when wave=$&half fall=1 td=$&up
       let width = 1e9 * (down - up)
       if width lt least
         let least = width

@@ -8,7 +8,9 @@ vsense vin_r vin 0
 vctlsrc vctl 0 {vctl}
 venable en_src 0 pwl(0 0 10n 0 11n {vctl})
 renable en_src en 1k
-vstop stop_src 0 0
+* the held pass at 0.99 V stops the ring at 1 us and restarts it from rest
+.param rest=0
+vstop stop_src 0 pwl(0 0 1u 0 1.001u {rest} 1.2u {rest} 1.201u 0)
 rstop stop_src stop 1k
 
 * clock chain of the macro, running free
@@ -47,7 +49,7 @@ xrep_p prep prep rail rail sg13_lv_pmos w=4u l=0.5u m=6
 
 .control
 set num_threads=1
-save vin vout ph1 ph2 xcore.xpump.top1 xcore.xpump.top2 xcore.xpump.well1 xcore.xpump.well2 nrep prep vhold#branch
+save vin vsw vout ph1 ph2 xcore.xpump.top1 xcore.xpump.top2 xcore.xpump.well1 xcore.xpump.well2 nrep prep vhold#branch
 
 * figures kept across runs in the constant plot
 setplot const
@@ -57,6 +59,7 @@ let stress = 0
 let oxide = vector(3) * 0
 let drive = 9
 let open_level = 0
+let soft = 0
 
 * pass 0 starts from an empty output, passes 1 to 3 hold it and pass 4
 * leaves it open without its capacitor
@@ -66,6 +69,7 @@ while pass lt 5
     alterparam holding = 0
     alterparam unloaded = 1
     alterparam vheld = 1.0
+    alterparam rest = 0
     reset
   end
   if pass gt 0 and pass lt 4
@@ -78,10 +82,15 @@ while pass lt 5
     end
     if pass eq 3
       alterparam vheld = 0.99
+      alterparam rest = 1.0
     end
     reset
   end
-  tran 0.1n 1u 0 0.2n
+  let tend = 1u
+  if pass eq 3
+    let tend = 1.4u
+  end
+  tran 0.1n $&tend 0 0.2n
 
   if pass eq 4
     meas tran unloaded_level avg v(vout) from=0.8u to=1u
@@ -140,11 +149,18 @@ while pass lt 5
       let const.currents[pass] = 1e6 * held
     end
 
+    * soft start, from EN to VSW at half the input, for the model
+    if pass eq 1
+      let half_in = 0.5 * v(vin)[length(time) - 1]
+      meas tran vsw_half when v(vsw)=$&half_in rise=1
+      let const.soft = 1e9 * (vsw_half - 10n)
+    end
+
     if pass eq 3
       let last = length(time) - 1
       let vtn = v(nrep)[last] - v(vin)[last]
       let vtp = 1.5 - v(prep)[last]
-      let window = time ge 0.5u
+      let window = (time ge 0.5u) * (time le 1u)
       let gate_n1 = vecmax((top2 - v(vin)) * window) - vtn
       let gate_n2 = vecmax((top1 - v(vin)) * window) - vtn
       let gate_p1 = vecmax((top1 - top2) * window) - vtp
@@ -169,7 +185,8 @@ let vox_charge_v = oxide[0]
 let vox_transfer_v = oxide[1]
 let vox_select_v = oxide[2]
 let vox_v = max(max(oxide[0], oxide[1]), oxide[2])
-print iout_050_ua iout_080_ua iout_099_ua overdrive_v fwd_bias_v vstress_v
+let soft_start_ns = soft
+print iout_050_ua iout_080_ua iout_099_ua overdrive_v fwd_bias_v vstress_v soft_start_ns
 print vox_v vox_charge_v vox_transfer_v vox_select_v
 print voc_v rout_kohm
 .endc

@@ -9,8 +9,7 @@ XN2 TOP2 TOP1 VIN VSS sg13_lv_nmos w=2u l=0.5u m=6
 
 * transfer switches, each in its own well
 * 64 um keeps the running high plate within 1.32 v of the substrate at ff,
-* the gate-to-bulk voltage of the opposite charge switch; the first edge
-* after rest still overshoots
+* the gate-to-bulk voltage of the opposite charge switch
 XP1 TOP1 TOP2 VOUT WELL1 sg13_lv_pmos w=4u l=0.5u m=16
 XP2 TOP2 TOP1 VOUT WELL2 sg13_lv_pmos w=4u l=0.5u m=16
 
@@ -29,8 +28,8 @@ XW2B WELL2 TOP2 VOUT WELL2 sg13_lv_pmos w=4u l=0.5u
 * ties the well to its plate through the transfer phase, gate on the low plate
 XW1C WELL1 TOP2 TOP1 WELL1 sg13_lv_pmos w=2u l=0.5u
 XW2C WELL2 TOP1 TOP2 WELL2 sg13_lv_pmos w=2u l=0.5u
-* the wells lag plate edges of 0.2 ns at ff, so a small mim couples each well to its plate.
-* 8 um for the extracted well; larger loads the plate and costs pump current at ss.
-XCW1 TOP1 WELL1 cap_cmim w=8u l=8u
-XCW2 TOP2 WELL2 cap_cmim w=8u l=8u
+* the wells lag the rising plate, so a small mim couples each well to its plate.
+* only 4 um: a rested plate falling from vout drags its well under vout
+XCW1 TOP1 WELL1 cap_cmim w=4u l=4u
+XCW2 TOP2 WELL2 cap_cmim w=4u l=4u
 .ends doubler

@@ -17,16 +17,24 @@ XNP1 P1 A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XPP1 P1 A VSW VSW sg13_lv_pmos w=1.2u l=0.13u
 
 * phase 2 gate
-* TAP takes the place of RUN. RUN falls at once on a stop in the CK-low half, while
-* TAP stays high until that half ends and is low at rest and on restart.
+* TAP or RUNB takes the place of RUN. RUN falls at once on a stop in the CK-low
+* half, while TAP stays high until that half ends. RUNB then holds P2 high through
+* the rest, so a burst starts with a falling plate, as a running pump does.
 XNB1 B A B1 VSS sg13_lv_nmos w=1.5u l=0.13u
 XNB2 B1 CKB B2 VSS sg13_lv_nmos w=1.5u l=0.13u
 XNB3 B2 TAP VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+XNB4 B2 RUNB VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 XPB1 B A VSW VSW sg13_lv_pmos w=1u l=0.13u
 XPB2 B CKB VSW VSW sg13_lv_pmos w=1u l=0.13u
-XPB3 B TAP VSW VSW sg13_lv_pmos w=1u l=0.13u
+* series pair at the single width, as more drain on B shortens P1
+XPB3 B TAP B3 VSW sg13_lv_pmos w=1u l=0.13u
+XPB4 B3 RUNB VSW VSW sg13_lv_pmos w=1u l=0.13u
 XNP2 P2 B VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XPP2 P2 B VSW VSW sg13_lv_pmos w=1.2u l=0.13u
+
+* RUNB, switches once per burst
+XNRB RUNB RUN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XPRB RUNB RUN VSW VSW sg13_lv_pmos w=0.75u l=0.13u
 
 * wire loads
 CCKB CKB VSS 2f

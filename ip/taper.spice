@@ -8,9 +8,10 @@ XN2 N2 N1 VSS VSS sg13_lv_nmos w=0.9u l=0.13u
 XP2 N2 N1 VSW VSW sg13_lv_pmos w=2.2u l=0.13u
 XN3 N3 N2 VSS VSS sg13_lv_nmos w=2.7u l=0.13u
 XP3 N3 N2 VSW VSW sg13_lv_pmos w=6.6u l=0.13u ng=2
-* last stage, plate edge about 3 ns at slow
+* last stage, the p-device at half the n-device's drive. a plate that rests
+* charged to vin then rises slowly enough for its transfer switch to follow
 XN4 Y N3 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4
-XP4 Y N3 VSW VSW sg13_lv_pmos w=20u l=0.13u ng=8
+XP4 Y N3 VSW VSW sg13_lv_pmos w=10u l=0.13u ng=4
 
 * holds the plate low while VSW is off
 XNH Y ENB VSS VSS sg13_lv_nmos w=1u l=0.13u

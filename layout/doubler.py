@@ -128,7 +128,7 @@ def half(pen):
     pen.place("ntap1", 41.2, y0, w="1u", l="6.5u")
     pen.grid("v1", 41.2, well[0], 42.2, well[1], space=0.22, margin=0.05)
     pen.stack(41.2, 25.2, 42.2, 26.2, "m1", "m5")
-    pen.place("cmim", 42.0, 26.6, w="8u", l="8u")
+    pen.place("cmim", 42.0, 26.6, w="4u", l="4u")
     pen.rect("tm1", RAIL[0], 28.0, 45.0, 31.8)
 
 

@@ -22,6 +22,7 @@ PARAMETERS = (
     "DELAY_FALL_LO", "DELAY_FALL_HI",
     "T_START_LO", "T_START_HI",
     "T_HOLD_LO", "T_HOLD_HI",
+    "T_SOFT_LO", "T_SOFT_HI",
     "V_LOCKOUT",
     "C_OUT",
 )

@@ -28,6 +28,8 @@ module hoswake #(
     parameter real T_START_HI = 8.20091e-07,
     parameter real T_HOLD_LO = 6.88756e-07,
     parameter real T_HOLD_HI = 6.88756e-07,
+    parameter real T_SOFT_LO = 2e-07,
+    parameter real T_SOFT_HI = 1e-07,
     parameter real V_LOCKOUT = 0.6462902,
 
     // output
@@ -48,12 +50,12 @@ module hoswake #(
   localparam real VREF_NOMINAL = 0.3;
 
   real f_osc, isat, voc, rout, iq;
-  real v_trip, v_hyst, delay_rise_ns, delay_fall_ns, t_start_ns, t_hold_ns;
+  real v_trip, v_hyst, delay_rise_ns, delay_fall_ns, t_start_ns, t_hold_ns, t_soft_ns;
   real i_pump = 0.0;
   real i_drain = 0.0;
   realtime t_update = 0.0;
   logic above = 1'b0;
-  logic above_late, started, ready, det, stop;
+  logic above_late, started, ready, det, stop, powered;
 
   function automatic real at_vin(real lo, real hi);
     real share;
@@ -77,6 +79,7 @@ module hoswake #(
     delay_fall_ns = at_vin(DELAY_FALL_LO, DELAY_FALL_HI) / NS;
     t_start_ns = at_vin(T_START_LO, T_START_HI) / NS;
     t_hold_ns = at_vin(T_HOLD_LO, T_HOLD_HI) / NS;
+    t_soft_ns = at_vin(T_SOFT_LO, T_SOFT_HI) / NS;
     @(VIN);
   end
 
@@ -106,13 +109,16 @@ module hoswake #(
     @(ILOAD, EN, iq);
   end
 
+  // clock chain supply, up once the soft start has lifted VSW halfway
+  assign #(t_soft_ns, 0.0) powered = EN;
+
   // ring and doubler, a whole phase at a time
   // STOP rises in the same step as EN above the lockout, so the ring looks
   // again once that step has settled instead of starting a phase on the race
   always begin
-    wait (EN && !stop);
+    wait (powered && !stop);
     #0;
-    if (EN && !stop) begin
+    if (powered && !stop) begin
       integrate();
       i_pump = pump_current(VOUT);
       #(0.5 / f_osc / NS);

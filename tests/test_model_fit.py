@@ -34,6 +34,7 @@ TYPICAL = dict(
     DELAY_FALL_LO=89e-9, DELAY_FALL_HI=89e-9,
     T_START_LO=0.3e-6, T_START_HI=0.3e-6,
     T_HOLD_LO=0.3e-6, T_HOLD_HI=0.3e-6,
+    T_SOFT_LO=0.2e-6, T_SOFT_HI=0.1e-6,
     V_LOCKOUT=0.65, C_OUT=100e-12,
 )
 

@@ -40,6 +40,13 @@ enable on a charged output neither overshoots nor reports a regulated output
 early. Below the lockout the ring runs until the output reaches it and then
 waits. This costs at most about 50 mV of droop at 5 uA.
 
+Between bursts the ring rests with PH2 high and PH1 low, so each burst
+starts with a falling plate, as a running pump does, and the plate drivers
+rise at about half the speed at which they fall. When EN rises, the power
+gate lifts VSW in 0.1 to 0.3 us, a soft start, so the first plate edges
+after an enable are small. Together they keep the first plate edge after a
+rest within the oxide limit.
+
 In power-down (EN low) the power gate cuts the clock chain from VIN, both
 plate drives rest low, the divider and the comparator's bias are open, and
 TRIP and PGOOD are low. VOUT then floats at or below VIN.
@@ -137,12 +144,12 @@ the operating ranges.
      - C
      - range of the proof
 
-Inside the doubler the 1.32 V limit is not held everywhere. The design notes
-(section Start-up oxide stress) show that the first plate edge after a rest,
-at each burst start and at each enable with a charged output, takes the
-opposite charge switch to 1.40 V from gate to bulk at tt and 1.50 V at fast,
-while its channel is inverted. The start from 0 V and the running pump stay
-under 1.32 V. This row is listed as unmet at the end of this datasheet.
+Inside the doubler the pump bench holds every gate within 1.262 V (fast) of its
+source, drain and bulk, over a start from 0 V, enables on an output held at
+0.5, 0.8 and 0.99 V, and a burst start after 0.2 us of rest. The highest
+voltage is a top plate against the substrate, the gate-to-bulk voltage of
+the opposite charge switch (design notes, sections Start-up oxide stress and
+First plate edge after rest).
 
 Recommended operating conditions
 --------------------------------
@@ -203,7 +210,7 @@ Electrical characteristics
 --------------------------
 
 Every figure in this section was made by ``.ci/run`` on a clean clone of
-commit 48354b9 (the ``signoff run`` of ``signoff/hoswake.toml`` and
+commit 89d5cd6 (the ``signoff run`` of ``signoff/hoswake.toml`` and
 ``signoff/core.toml`` inside it). The three corners are:
 
 .. list-table::
@@ -254,16 +261,16 @@ estimated wire loads, "schematic" that the bench holds no drawn block.
      - source, bench
    * - output level, mean
      - VIN 0.65 and 0.9 V, load 0 and 5 uA, typ at 0.65 V and 5 uA
-     - 0.994
-     - 0.997
-     - 1.017
+     - 0.995
+     - 0.999
+     - 1.024
      - V
      - extracted, regulation
    * - output ripple, peak to peak
      - as above
-     - 20.4
-     - 31.6
-     - 87.0
+     - 28.5
+     - 36.0
+     - 97.4
      - mV
      - extracted, regulation
    * - upper trip
@@ -283,15 +290,15 @@ estimated wire loads, "schematic" that the bench holds no drawn block.
    * - regulation level, sigma
      - 40 mismatch seeds, tt only
      -
-     - 7.15
+     - 6.18
      -
      - mV
      - extracted, detector (core)
    * - droop on a load step
      - 0 to 5 uA in 100 ns, corner's VIN
-     - 16.4
-     - 26.9
-     - 42.1
+     - 21.3
+     - 34.8
+     - 48.8
      - mV
      - extracted, droop
    * - wake-up time
@@ -303,17 +310,17 @@ estimated wire loads, "schematic" that the bench holds no drawn block.
      - extracted, wakeup
    * - re-wake time
      - EN low within a burst, then high with VOUT drained, 0.65 V, 5 uA
-     - 1.71
-     - 2.18
-     - 3.89
+     - 1.64
+     - 2.05
+     - 3.58
      - us
      - extracted, modes
    * - peak after an enable on a charged output
      - 0.9 V, no load, EN low for 2 us at 5 uA or output at 0.55 V; typ
        after 2 us low
-     - 1.027
-     - 1.067
-     - 1.067
+     - 1.007
+     - 1.062
+     - 1.076
      - V
      - extracted, enable
    * - detector delay to stop
@@ -346,24 +353,24 @@ estimated wire loads, "schematic" that the bench holds no drawn block.
      - extracted, detector_start
    * - input current, no load
      - regulating, VIN 0.65 and 0.9 V, typ at 0.75 V
-     - 3.05
-     - 3.39
-     - 10.5
+     - 1.68
+     - 3.66
+     - 7.29
      - uA
      - extracted, regulation
    * - input current, 5 uA load
      - regulating, VIN 0.65 and 0.9 V, typ at 0.65 V
-     - 15.7
-     - 22.7
-     - 29.6
+     - 14.5
+     - 18.2
+     - 24.2
      - uA
      - extracted, regulation
    * - VCTL current
      - regulating, VIN 0.65 and 0.9 V, load 0 and 5 uA, typ at 0.65 V and 5
        uA
-     - 8
-     - 105
-     - 249
+     - 4
+     - 69
+     - 196
      - nA
      - extracted, regulation
    * - level shifter current from VCTL
@@ -375,16 +382,16 @@ estimated wire loads, "schematic" that the bench holds no drawn block.
      - extracted, detector
    * - efficiency, 5 uA load
      - VIN 0.65 V
-     - 25.9
-     - 33.8
-     - 35.6
+     - 31.8
+     - 42.2
+     - 42.2
      - %
      - extracted, regulation
    * - efficiency, 5 uA load
      - VIN 0.9 V
-     - 30.8
-     - 32.3
-     - 36.1
+     - 31.6
+     - 38.2
+     - 39.4
      - %
      - extracted, regulation
    * - input current in power-down
@@ -396,9 +403,9 @@ estimated wire loads, "schematic" that the bench holds no drawn block.
      - extracted, powerdown
    * - VCTL current in power-down
      - as above
-     - 0.029
-     - 0.35
-     - 14.1
+     - 0.032
+     - 0.38
+     - 14.8
      - nA
      - extracted, powerdown
    * - detector current from VOUT
@@ -410,9 +417,9 @@ estimated wire loads, "schematic" that the bench holds no drawn block.
      - extracted, detector
    * - pump current into 0.99 V held
      - corner's VIN
-     - 13.2
-     - 54.8
-     - 129.1
+     - 14.3
+     - 61.5
+     - 143.5
      - uA
      - extracted, pump
    * - ring frequency
@@ -459,7 +466,7 @@ overshoots further past the upper trip, and the bursts are fewer.
 Efficiency at tt, output power over input power with VCTL excluded, over
 3 to 13 us of each regulation run. At light load the detector's own
 current (1.23 uA at tt) is a large share of what the pump delivers, and the
-window holds only 3 to 12 bursts, so these points are coarse.
+window holds only 3 to 13 bursts, so these points are coarse.
 
 .. image:: model_record.png
    :alt: 1 ms record of the real-number model
@@ -692,7 +699,8 @@ own RTL on the chip's clock.
      - input real
      - current drawn from VOUT by the load (A)
 
-The ring runs whole phases while EN is high and STOP is low. Each phase moves
+The ring runs whole phases once EN has been high for T_SOFT, the soft start
+of VSW, and while STOP is low. Each phase moves
 the charge I(VOUT)/(2 F_OSC) into the output, where
 I(V) = min(ISAT, (VOC - V)/ROUT) and never negative. Between phases the output
 capacitor C_OUT discharges by ILOAD plus the detector's IQ. The comparator
@@ -739,10 +747,10 @@ peak_model, at most 25 mV).
 The parameters that the model bench fitted at each corner in the CI run
 named under Electrical characteristics, with the core extracted. The
 detector's figures serve both input ends. In that run the model's wake-up
-agreed with the transistors' within 0.05 % at tt, 4.54 % at slow and 0.07 %
-at fast (limit 10 %), the model's pump current at 0.8 V held within 4.5,
-4.6 and 8.2 % of the circuit's, and its peak after an enable on a charged
-output within 14.3, 23.4 and 7.2 mV (limit 25 mV).
+agreed with the transistors' within 4.09 % at tt, 9.11 % at slow and 0.08 %
+at fast (limit 10 %), the model's pump current at 0.8 V held within 4.8,
+2.5 and 7.4 % of the circuit's, and its peak after an enable within 31.4,
+46.9 and 15.8 mV (limit 25 mV, missed at tt and slow, see Unmet rows).
 
 .. list-table::
    :header-rows: 1
@@ -753,20 +761,20 @@ output within 14.3, 23.4 and 7.2 mV (limit 25 mV).
      - fast
    * - F_OSC_LO / F_OSC_HI (MHz)
      - 41.3 / 78.6
-     - 29.9 / 69.2
+     - 29.9 / 69.1
      - 51.5 / 81.5
    * - ISAT_LO / ISAT_HI (uA)
-     - 33.2 / 125.2
-     - 18.4 / 102.2
-     - 52.5 / 144.3
+     - 37.2 / 138.4
+     - 18.2 / 112.3
+     - 58.1 / 158.1
    * - VOC_LO / VOC_HI (V)
-     - 1.125 / 1.545
-     - 1.129 / 1.560
-     - 1.110 / 1.521
+     - 1.134 / 1.556
+     - 1.142 / 1.568
+     - 1.121 / 1.535
    * - ROUT_LO / ROUT_HI (kOhm)
-     - 5.82 / 4.80
-     - 10.54 / 6.01
-     - 4.18 / 4.11
+     - 5.33 / 4.41
+     - 10.61 / 5.51
+     - 3.85 / 3.80
    * - IQ (uA)
      - 1.23
      - 0.85
@@ -795,6 +803,10 @@ output within 14.3, 23.4 and 7.2 mV (limit 25 mV).
      - 689
      - 1027
      - 582
+   * - T_SOFT_LO / T_SOFT_HI (ns)
+     - 250 / 173
+     - 365 / 230
+     - 202 / 151
    * - C_OUT (pF)
      - 100.0
      - 110.0
@@ -815,7 +827,7 @@ Layout
 
 The core, which holds the doubler and the detector, is drawn by
 ``layout/core.py`` from the kit's PCells with hand-placed metal. It measures
-175.72 x 99.43 um (17472 um2), with the doubler on the left and the detector
+179.72 x 99.43 um (17870 um2), with the doubler on the left and the detector
 on the right. Every port is labelled on Metal2 in the top cell. signoff finds
 no violation of the kit's main and maximal DRC decks and an LVS match of 79
 devices and 10 ports.
@@ -829,7 +841,7 @@ Matching is drawn where the regulation level depends on it:
 - The doubler's two halves, each with its flying capacitor, charge switch and
   well coupling capacitor, are mirrored about the centre line.
 
-The regulation level's sigma over 40 mismatch seeds at tt is 7.15 mV with
+The regulation level's sigma over 40 mismatch seeds at tt is 6.18 mV with
 the core extracted (limit 8 mV).
 
 The other blocks are schematic only, with estimated wire loads, and are not
@@ -845,9 +857,9 @@ drawn. The largest of them are capacitors.
      - 100 pF, 12 cap_cmim units of 74.5 x 74.5 um
      - 66600
    * - powergate
-     - PMOS header, enable inverter and a 24 pF VSW reservoir of two
-       90 x 90 um units
-     - 16200
+     - PMOS header with its soft-start gate drive, enable inverter and a
+       24 pF VSW reservoir of two 90 x 90 um units
+     - 16264
    * - ring_osc, nonoverlap, taper, ls_det
      - logic-sized devices
      -
@@ -859,8 +871,9 @@ section on power-good timing gives.
 Unmet rows and open items
 -------------------------
 
-Two rows miss their limits after the attempts that the design notes record.
-They stay listed in ``signoff/pending``, which CI prints.
+One row of the project's own misses its limit and stays listed in
+``signoff/pending``, which CI prints. The gate-oxide row (vox) was met by
+the fourth attempt that the design notes record.
 
 .. list-table::
    :header-rows: 1
@@ -869,23 +882,21 @@ They stay listed in ``signoff/pending``, which CI prints.
      - limit
      - best figure
      - where
-   * - vox, doubler gate oxide
-     - at most 1.32 V
-     - 1.40 V at tt, 1.50 V at fast
-     - first plate edge after a rest, gate to bulk of the opposite charge
-       switch (extracted core)
-   * - pump current at 0.99 V, crossing
-     - at least 12 uA
-     - 10.7 uA
-     - ss, 0 C, 0.65 V with bcs passives, outside CI (``make crossings``)
+   * - peak_model, the model's peak after an enable against the circuit's
+     - at most 25 mV
+     - 15.8 mV at fast; 31.4 mV at tt and 46.9 mV at slow
+     - enable below the lockout, 0.9 V, no load (model bench)
 
-Wider charge switches with larger flying capacitors meet the pump's crossing
-in copies of the pump deck, but the doubler is not drawn for them.
+The pump at the ss, 0 C, 0.65 V crossing with bcs passives now meets its
+12 uA budget with 38 x 38 um flying capacitors: 13.3 uA at 0.99 V
+(``signoff sim crossings/hoswake.toml pump --corner ss_cold_bcs``, outside
+CI).
 
 These figures hold no row:
 
 - The detector draws 2.14 uA from VOUT at fast, over the 2 uA of the
-  architecture's budget.
+  architecture's budget. Its bias follows the rhigh resistance and the PMOS
+  threshold, and is sized for the loop delay at slow.
 - The power-down input current at fast is 127 nA, met against 250 nA. Most
   of it charges the empty output through the start-up clamps.
 - Efficiency is under 25 % below about 2 uA of load at tt (see the curves).

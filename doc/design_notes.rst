@@ -26,7 +26,22 @@ Departures from the architecture
      - With RUN in both gates, a stop request in the CK-low half cut P2 short,
        and a restart with CK low gave a runt P2. TAP rests low and stays high
        until the CK-low half has ended, so every stop ends on a whole P2 and
-       every restart begins with a whole P1. Both phases still rest low.
+       every restart begins with a whole P1.
+   * - nonoverlap
+     - P2 rests high: its gate takes TAP or RUNB, where RUNB is RUN
+       inverted.
+     - A burst then starts with a falling plate, as a running pump does. See
+       the section on the first plate edge after rest.
+   * - powergate
+     - The header's gate HG is driven apart from ENB, by a fast pull-up and a
+       weak pull-down (four 0.15 x 5 um NMOS in series), with an 8 x 8 um
+       cap_cmim from HG to VSW.
+     - VSW rises in 0.1 to 0.3 us after EN, so the first plate edges after an
+       enable are small. See the section on the first plate edge after rest.
+   * - taper
+     - The last stage's PMOS is 10 um, not 20 um.
+     - A plate that rests charged to VIN rises slowly enough for its transfer
+       switch to follow. See the section on the first plate edge after rest.
    * - ring_osc
      - The run latch is the ring gate itself. RUN is the NAND of HALT and the
        gate output S0, and the pair forms a set-reset latch that S0 low holds
@@ -72,14 +87,17 @@ Departures from the architecture
        not pursued further.
    * - doubler
      - Each well has a third selection PMOS, gated by the opposite top plate,
-       and an 8 x 8 um cap_cmim from its top plate.
+       and a 4 x 4 um cap_cmim from its top plate (8 x 8 um before the first
+       plate edge after rest was tamed).
      - The two cross-coupled selection devices leave the well floating while
        the plate is within a threshold of VOUT, and the well lagged the
        0.2 ns plate edges at ff by 0.5 V.
    * - doubler
-     - A diode-connected PMOS in each well clamps its top plate to VOUT, and
-       the transfer switches are 16 x 4 um, not 6 x 4 um.
-     - Gate oxide: see the section on start-up oxide stress.
+     - A diode-connected PMOS in each well clamps its top plate to VOUT, the
+       transfer switches are 16 x 4 um, not 6 x 4 um, the flying capacitors
+       38 x 38 um (2.17 pF), and the well coupling capacitors 4 x 4 um.
+     - Gate oxide: see the section on start-up oxide stress. The capacitors
+       meet the pump budget at the ss, 0 C, bcs crossing (section Crossings).
    * - powergate
      - The local reservoir on VSW is 24 pF in two cap_cmim units.
      - With 5.4 pF the plate edges drooped VSW by 47 mV at fast against 30 mV.
@@ -192,8 +210,8 @@ Design failures
        and 1.50 V from the high top plate to the substrate in regulation,
        across the gate of the opposite charge switch.
      - Start-up clamps from each plate to VOUT and wider transfer switches.
-       The first plate edge after rest still reaches 1.50 V at fast; see the
-       section on start-up oxide stress.
+       The first plate edge after rest still reached 1.50 V at fast, until
+       the changes of the section on the first plate edge after rest.
    * - pump bench
      - The held passes started from the output's .ic of 0 V, and the 10 Ohm
        hold lifted VOUT in about 3 ns. That step drove the wells, and the
@@ -505,9 +523,202 @@ channel is inverted at that moment, between VIN and its plate at about
 as well, so the vox row is missed at tt and fast and stays listed in
 signoff/pending. Holding the plates at VIN is not enough at fast, a
 diode-connected clamp conducts only above VOUT plus its threshold, about
-1.39 V at tt, and wider transfer switches load the plates for little gain. The first edge itself has to be tamed, for instance by
-starting a burst with the opposite plate driven below VIN, and that is not
-built yet.
+1.39 V at tt, and wider transfer switches load the plates for little gain.
+The next section records the fourth attempt, on the first edge itself, which
+met the row.
+
+First plate edge after rest
+---------------------------
+
+In steady running a plate rises only after the other one has fallen, so the
+rising plate's transfer switch has its gate below VIN and conducts from the
+start of the edge. After rest both plates sat at VIN or above it (0.969 V
+at fast, lifted by the transfer switches' leakage from VOUT), and the first
+rising plate climbed towards twice VIN before its transfer switch opened.
+The fourth attempt changed three things:
+
+- Phase 2 rests high. The P2 gate of nonoverlap takes TAP or RUNB (RUN
+  inverted), so a burst starts with PH2 falling, which pulls its top plate
+  below VIN before PH1 rises.
+- VSW rises softly. The header's gate HG, apart from ENB, is pulled down by
+  a weak NMOS against a cap_cmim from HG to VSW, so VSW climbs in 0.1 us at
+  fast and 0.3 us at slow, and the first edges after an enable are small.
+- The plate drivers rise more slowly: the last PMOS of the taper is
+  10 um in place of 20 um. A plate that rests is charged to VIN, while in
+  running it starts its rise lower (about 0.69 V at fast in the pump deck at
+  0.99 V), so its first rise carries a larger packet of charge. That is read
+  as what set the peak once phase 2 rested high (1.377 V below).
+
+The pump deck now also holds a burst start from rest: the held pass at
+0.99 V stops the ring at 1 us and restarts it at 1.2 us. The ring starts at
+EN in every held pass, also at 0.99 V, where the macro would hold it until
+READY, so the enable in the deck is the harsher start, with the ring running
+while VSW rises. The steps, in copies of the pump deck on the schematic
+(passes 0 to 3, the open pass left out), first without the restart:
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - vox tt
+     - vox fast
+     - vox slow
+     - iout_099 slow
+   * - as drawn, clamps and 36 um capacitors
+     - 1.400 V
+     - 1.501 V
+     - not run
+     - not run
+   * - P2 at rest high, HG with 10 x 10 um to VSS (VSW in 0.1 us at fast)
+     - 1.327 V
+     - 1.331 V
+     - 1.278 V
+     - 13.3 uA
+   * - the same with 20 x 20 um to VSS
+     - 1.278 V
+     - 1.277 V
+     - not run
+     - not run
+   * - 10 x 10 um from HG to VSW, clamps removed
+     - 1.249 V
+     - 1.270 V
+     - 1.250 V
+     - 8.0 uA
+   * - 7 x 7 um from HG to VSW, clamps removed
+     - 1.280 V
+     - 1.301 V
+     - 1.259 V
+     - 13.2 uA
+   * - 8 x 8 um, 38 um capacitors
+     - 1.270 V
+     - 1.292 V
+     - 1.255 V
+     - 13.9 uA
+
+A capacitor to VSS only delays the header, and VSW then rises as fast as
+the header allows. From HG to VSW the capacitor holds HG on a Miller plateau
+while VSW rises, and the ramp follows the weak pull-down; at 10 x 10 um the
+ramp at slow ran into the held current's window (0.5 to 1 us). Then with
+the restart, on the schematic at fast:
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - vox fast
+     - worst forward bias, fast
+     - iout_099 slow
+   * - the last step above, well coupling 8 x 8 um, 20 um drivers
+     - 1.377 V
+     - 0.324 V
+     - not run
+   * - well coupling 4 x 4 um
+     - 1.362 V
+     - 0.226 V
+     - 15.6 uA
+   * - and the drivers' last PMOS 10 um
+     - 1.265 V
+     - 0.240 V
+     - 14.8 uA
+   * - or 6 um
+     - 1.250 V
+     - 0.243 V
+     - 11.9 uA
+   * - or 150 Ohm after the driver, 20 um kept
+     - 1.308 V
+     - 0.222 V
+     - 15.0 uA
+   * - 10 um drivers, 8 x 8 um coupling, no clamps, phase 2 at rest low
+     - 1.512 V
+     - 0.276 V
+     - 12.5 uA
+
+The 0.324 V came from the restart: the rested plate falls from VOUT and its
+coupling capacitor drags the well under VOUT, where a running plate falls
+from above VOUT. Without the clamps the extracted core then missed fwd_bias
+at every corner (0.370, 0.323 and 0.362 V at tt, slow and fast with 4 x 4 um
+coupling); at slow, the one corner split by pass, it came from the start
+from an empty output, where the wells float until the plates pass a
+threshold. With the clamps kept the same start gave
+0.23 V on the schematic. The extracted pump with the clamps
+(``signoff sim signoff/hoswake.toml pump`` in copies of the tree):
+
+.. list-table::
+   :header-rows: 1
+
+   * - well coupling
+     - vox tt, slow, fast
+     - fwd_bias tt, slow, fast
+     - iout_099 slow
+   * - 4 x 4 um (kept)
+     - 1.237, 1.225, 1.262 V
+     - 0.245, 0.253, 0.250 V
+     - 14.3 uA
+   * - 6 x 6 um
+     - 1.241, 1.230, 1.266 V
+     - 0.232, 0.222, 0.250 V
+     - 13.4 uA
+
+A wider driver PMOS gave back no margin at fast, 0.9 V
+(``signoff sim signoff/hoswake.toml regulation`` and ``droop`` at fast in
+copies of the tree, core extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - driver PMOS
+     - ripple, 5 uA
+     - droop
+   * - 10 um (kept)
+     - 97.4 mV
+     - 48.8 mV
+   * - 12 um
+     - 97.9 mV
+     - 48.8 mV
+   * - 14 um
+     - 98.2 mV
+     - 48.8 mV
+
+The ripple and the droop at fast grew. This is read as the cost of phase 2
+at rest high, which starts each burst with a fall, half a period before the
+first rise, and holds PH2 high after the stop, so the last plate empties
+into the output; no run separated it from the other changes.
+
+Failures met on the way:
+
+- The regulation deck at slow, 0.65 V and 5 uA, failed its operating point
+  with the first soft start (one 0.15 x 20 um NMOS): the solver fell back to
+  a transient operating point, which dropped the output's initial 1.0 V to
+  0.1 V, and the mean came out at 0.861 V. With the extracted core of the
+  design before this change and the new blocks one at a time, only the power
+  gate failed, and four 0.15 x 5 um NMOS in series converged where one of
+  20 um or 2 um did not.
+- The nonoverlap bench's counts assumed that P2 rests low. With P2 at rest
+  high the ring latch's settling while the supply rises with EN low gave a
+  1.39 ns P2 pulse at tt and a dead time of -32 ns at slow. The figures now
+  count from EN, and each dead time runs from a fall to the other phase's
+  next rise.
+- 3 um series PMOS for TAP and RUNB added drain capacitance on the P2
+  gate's output and cut stop_phase at slow to 89.3 %; 1 um each gave 90.4 %,
+  and 90.3 % with the 10 um drivers.
+- The enable deck at slow, from 0.55 V, stopped once with a time step too
+  small as READY released STOP slowly, with the first soft start; 0.2 ns
+  steps or the default solver in place of KLU ran it through. With the
+  kept design it ran with the deck's 0.5 ns steps.
+- A print of the top plates in the regulation deck, probed as
+  ``v(xdut.xcore.xpump.top1)``, found no vector with the core extracted:
+  signoff maps a drawn cell's inner net one level down (the pump deck's
+  ``xcore.xpump.top1``) but not two, so the burst start is measured in the
+  pump deck.
+
+Without the clamps the power-down current at fast was 33.9 nA on the
+schematic, against 127 nA with them (G3). The clamps stay, since the start
+from an empty output needs them for fwd_bias, so G3 is not mended.
+
+Costs: a burst now starts half a period later, with a fall, and the rising
+plate edges are slower. With the core extracted, the ripple at fast, 0.9 V
+and 5 uA went from 87.0 to 97.4 mV and the droop at fast from 42.1 to
+48.8 mV, both still under their limits.
 
 Mode changes
 ------------
@@ -721,7 +932,16 @@ The falling delay grew with the wider hold PMOS on OUT3, and the hysteresis
 at fast with the NOR's pull-up on VDET. The comparator current is now taken
 against a detector that is wholly off with EN low, where the divider's leakage
 used to be subtracted. At fast it is 2.14 uA, over the 2 uA of the
-architecture's budget, which no row holds. det_start_ns with the output held
+architecture's budget, which no row holds. The bias is a resistor from VDET into a
+diode-connected PMOS, sized for about 90 nA at slow, and every branch of the
+comparator mirrors it, so the current follows the rhigh resistance and the
+PMOS threshold: 0.85 uA at slow, 1.24 uA at tt and 2.14 uA with bcs
+passives and ff devices at 85 C. Meeting 2 uA at fast by a smaller bias
+would lengthen the loop delay by about 7 % at every corner, and the droop
+at fast (42 to 44 mV against 50 mV) and the ripple rest on that delay, so the
+bias was left as it is; a smaller bias was not simulated. The cold start
+pays this current from the starter at 0.5 V, whose row is set at ss and 0 C,
+where the detector draws 0.85 uA. det_start_ns with the output held
 at 1.05 V is set by the tap, which lands under its ratio and settles through
 the divider. With a rising output the lead capacitors carry the rise to the
 tap, so the burst after such an enable ends sooner.
@@ -1047,100 +1267,102 @@ Crossings
 at three corners of ``crossings/hoswake.toml``: ff_hot_low (ff, 0.65 V,
 85 C, bcs passives), ss_cold_bcs (ss, 0.65 V, 0 C, bcs passives) and
 ff_hot_wcs (ff, 0.9 V, 85 C, wcs passives), with the core extracted. The
-figures are from that run with the 17 pF reservoir, and the taper row from
-``signoff sim crossings/hoswake.toml taper --corner ff_hot_low,ss_cold_bcs,ff_hot_wcs``
-with the 24 pF reservoir. The pump bench then read its held passes from
-0.1 us, so its vox figures here leave out the first plate edge after rest
-(see the section on start-up oxide stress).
+last column set is from the run on the design as it now stands, with the
+changes of the section on the first plate edge after rest; the earlier
+columns are from the 17 pF reservoir and the 36 um capacitors, and the
+taper rows from
+``signoff sim crossings/hoswake.toml taper --corner ff_hot_low,ss_cold_bcs,ff_hot_wcs``.
+The earlier pump bench read its held passes from 0.1 us, so its vox
+figures there leave out the first plate edge after rest.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
      - limit
-     - ff_hot_low
-     - ss_cold_bcs
-     - ff_hot_wcs
+     - ff_hot_low, earlier / now
+     - ss_cold_bcs, earlier / now
+     - ff_hot_wcs, earlier / now
    * - ring f_mhz
      - at least 25
-     - 51.5
-     - 29.9
-     - 81.5
+     - 51.5 / 51.5
+     - 29.9 / 29.9
+     - 81.5 / 81.5
    * - ring ck_rest_v (uV)
      - at most 50000
-     - 16
-     - 1.6
-     - 9.2
+     - 16 / 15.5
+     - 1.6 / 0.05
+     - 9.2 / 8.7
    * - nonoverlap dead_pct
      - at most 5
-     - 1.23
-     - 3.26
-     - 0.75
+     - 1.23 / 1.23
+     - 3.26 / 3.31
+     - 0.75 / 0.75
    * - nonoverlap dead_ns
      - at least 0
-     - 0.238
-     - 1.093
-     - 0.092
+     - 0.238 / 0.239
+     - 1.093 / 1.108
+     - 0.092 / 0.092
    * - nonoverlap phase_pct
      - at least 90
-     - 97.1
-     - 90.4
-     - 98.3
+     - 97.1 / 97.2
+     - 90.4 / 90.3
+     - 98.3 / 98.2
    * - taper vsw_droop_mv, 17 pF
      - at most 30
-     - 14.1
-     - 4.8
-     - 30.8
+     - 14.1 / not run
+     - 4.8 / not run
+     - 30.8 / not run
    * - taper vsw_droop_mv, 24 pF
      - at most 30
-     - 10.4
-     - 3.4
-     - 23.2
+     - 10.4 / 9.6
+     - 3.4 / 2.2
+     - 23.2 / 20.9
    * - pump iout_099_ua
      - at least 12
-     - 29.0
-     - 10.7
-     - 154.3
+     - 29.0 / 34.0
+     - 10.7 / 13.3
+     - 154.3 / 168.5
    * - pump fwd_bias_v
      - at most 0.3
-     - 0.206
-     - 0.216
-     - 0.253
+     - 0.206 / 0.211
+     - 0.216 / 0.261
+     - 0.253 / 0.240
    * - pump vox_v
      - at most 1.32
-     - 1.085
-     - 1.102
-     - 1.241
+     - 1.085 / 1.091
+     - 1.102 / 1.222
+     - 1.241 / 1.254
    * - pump overdrive_v
      -
-     - 0.213
-     - 0.048
-     - 0.105
+     - 0.213 / 0.196
+     - 0.048 / 0.027
+     - 0.105 / 0.032
    * - detector first_stop_v
      - at least 0.95
-     - 1.000
-     - 1.001
-     - 1.000
+     - 1.000 / 1.003
+     - 1.001 / 1.002
+     - 1.000 / 1.002
    * - detector level_mv
      -
-     - 0.03
-     - 1.28
-     - 0.06
+     - 0.03 / 2.95
+     - 1.28 / 1.90
+     - 0.06 / 2.35
    * - detector delay_ns
      -
-     - 36.7
-     - 41.2
-     - 43.2
+     - 36.7 / 38.1
+     - 41.2 / 43.4
+     - 43.2 / 45.4
    * - detector iout_ua
      -
-     - 1.89
-     - 1.23
-     - 1.10
+     - 1.89 / 2.13
+     - 1.23 / 1.41
+     - 1.10 / 1.31
 
 The taper row was mended with the reservoir, as the failure table says. The
-pump's 10.7 uA at ss_cold_bcs is under its 12 uA budget: the bcs flying
-capacitors are smaller than the wcs ones at slow, where the same pump gives
-13.2 uA. In copies of that pump deck, held at 0.99 V only:
+earlier pump's 10.7 uA at ss_cold_bcs was under its 12 uA budget: the bcs
+flying capacitors are smaller than the wcs ones at slow, where the same pump
+gave 13.2 uA. In copies of that pump deck, held at 0.99 V only:
 
 .. list-table::
    :header-rows: 1
@@ -1164,9 +1386,11 @@ capacitors are smaller than the wcs ones at slow, where the same pump gives
      - 13.4 uA
      - 26.8 mV
 
-Wider charge switches with 38 x 38 um capacitors meet the budget there, but
-the doubler must be drawn again for them, wider, and every pump row judged
-again. That is left open and listed in signoff/pending. The
+The doubler is now drawn with 38 x 38 um capacitors (2.17 pF, within the
+plan's 2.5 pF) and the charge switches as they were, and the pump gives
+13.3 uA at ss_cold_bcs in ``make crossings`` (table above). The detector's
+rows moved with the STOP output and the lead split, which came after the
+earlier run. The
 wake-up at that crossing,
 ``signoff sim crossings/hoswake.toml wakeup --corner ss_cold_bcs``, took
 11.9 us against 20 us, with the 17 pF reservoir.
@@ -1261,6 +1485,9 @@ peak_model (at most 25 mV).
      - detector_start bench, det_start_ns
    * - T_HOLD
      - detector_start bench, stop_hold_ns
+   * - T_SOFT
+     - pump bench, soft_start_ns: from EN to VSW at half the input, in the
+       first held pass
    * - V_LOCKOUT
      - detector bench, lockout_v
    * - C_OUT
@@ -1376,6 +1603,24 @@ against 25 mV). A hold timed from the output's first reach of the lockout
 matched an earlier detector, whose hold ramp ran from VOUT and stalled below
 the lockout; with the ramp on the EN rail the hold runs from EN.
 
+With the soft start the model's ring waits T_SOFT after EN, the time from EN
+to VSW at half the input in the pump deck (0.20 to 0.36 us at 0.65 V). In
+the model bench before the CI run, without it the model woke 4.5 %, 8.1 %
+and 5.7 % off the transistors at slow, tt and fast, and with it 9.1 %,
+4.1 % and 0.1 %; the circuit's wake-up did not move (10.94, 6.19 and
+4.44 us), while the model's at slow is set mostly by its pump fit.
+
+peak_model is missed at slow and tt since the fourth vox attempt, and stays
+in signoff/pending. In the enable below the lockout at slow the circuit's
+ring stopped 1.1 us after EN with the output at 1.007 V, just over the trip,
+and the 3 us window saw nothing more, so its peak was 1.0068 V against the
+model's 1.0537 V (46.9 mV). With phase 2 at rest low, or with 20 um plate
+drivers, the same circuit stopped at 0.978 V, under the trip, and peaked
+later at 1.067 and 1.070 V (copies of that run with one block changed back).
+Where the circuit's output stands when its comparator starts decides the
+figure, and the model has no term for the comparator's start. The enable
+above the lockout agreed within 6.3 mV at slow.
+
 Planted faults
 --------------
 
@@ -1393,7 +1638,7 @@ Each fault is a patch under ``tests/faults/`` that signoff applies to a copy.
        806 um, and the upper leg 1209 um against 1400 um
    * - header_gate_polarity
      - the power-gate header's gate on EN in place of ENB
-     - the pd_current row at fast: 528 uA against 250 nA
+     - the pd_current row at fast: 510 uA against 250 nA
    * - ring_stage_length
      - the third ring inverter drawn with L = 9 um in place of 0.9 um
      - the ring_frequency row at slow: 10.0 MHz against 25 MHz
@@ -1416,11 +1661,13 @@ and the row gave no value, which is no catch. The ring bench now stops at
 The first slip chosen for the header's gate drive, the enable inverter's
 PMOS sourced from VIN in place of VCTL, leaves ENB at VIN in power-down. The
 powerdown bench at fast gave 209.8 nA from VIN, under the 250 nA limit, so
-the row did not catch it and the slip was replaced. The design gives 127.0 nA
+the row did not catch it and the slip was replaced. The design gives 127.1 nA
 there in the CI run that the README names. Most of it charges the empty
 output through the charge switches and the start-up clamps: in
 ``signoff sim signoff/hoswake.toml powerdown --corner fast`` VOUT had
-reached 28 mV at 20 us. The first cut, without the clamps, gave 14.4 nA.
+reached 28 mV at 20 us. The first cut, without the clamps, gave 14.4 nA, and
+the design without the clamps, in the attempt on the first plate edge after
+rest, 33.9 nA on the schematic.
 
 Mismatch budget
 ---------------
@@ -1429,8 +1676,9 @@ The 40-seed run of the detector bench at tt on the schematic of the first
 cut (``signoff sim signoff/hoswake.toml detector --corner tt``) gave a sigma
 of 6.31 mV for the regulation level, against 8 mV. Only this total was
 measured, and the shares below are estimates. On the extracted core the row
-is judged by ``signoff run signoff/core.toml``, which gave 7.15 mV in the CI
-run that the README names (6.48 mV before the detector's STOP output).
+is judged by ``signoff run signoff/core.toml``, which gave 6.18 mV in the CI
+run that the README names (7.15 mV before the first plate edge after rest
+was tamed, 6.48 mV before the detector's STOP output).
 
 .. list-table::
    :header-rows: 1
@@ -1569,13 +1817,18 @@ deck stopped with a time step too small at tt, and 5 ns saved 13 %. A
 maximum step of 0.5 ns on the pump deck saved 10 % at slow and moved
 iout_099_ua by 0.07 uA.
 
-The CI run that the README names took 129.3 CPU-minutes (user 128.4,
-system 0.9) and 19.3 minutes on 8 cores. Its first run, on a clean clone of
-e5573ea with a pgood_hold run for each clock phase, took 139.8 CPU-minutes
-and failed on the model's peak (see the section on the real-number model).
-The summed wall time of each bench's simulation runs in the named run, with
-up to eight running at once, shows where the time goes (its total is above
-the CPU time, because the runs shared the cores):
+The CI run of 48354b9 took 129.3 CPU-minutes (user 128.4, system 0.9) and
+19.3 minutes on 8 cores. Its first run, on a clean clone of e5573ea with a
+pgood_hold run for each clock phase, took 139.8 CPU-minutes and failed on
+the model's peak (see the section on the real-number model). The CI run
+that the README now names, on 89d5cd6, took 117.5 CPU-minutes (user 116.6,
+system 0.9) and 17.6 minutes; the pump deck's restart adds 0.4 us to one
+pass. A CI run of 5f46d8c, with the 38 um capacitors alone, was stopped
+partway when the work on the first plate edge went on, and none of its
+figures is used. The summed wall time of each bench's simulation runs in
+the run of 48354b9, with up to eight running at once, shows where the time
+goes (its total is above the CPU time, because the runs shared the
+cores):
 
 .. list-table::
    :header-rows: 1

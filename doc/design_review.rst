@@ -39,8 +39,8 @@ Findings
      - PMOS header on VSW whose gate ENB comes from a VCTL inverter, 0.42 V
        beyond cut-off at fast; NMOS on ENB hold PH1 and PH2 low.
      - powerdown bench at fast, row pd_current
-     - 127.0 nA from VIN, most of it charging the empty output through the
-       start-up clamps; 14.1 nA from VCTL; plates at 1.6 uV
+     - 127.1 nA from VIN, most of it charging the empty output through the
+       start-up clamps; 14.8 nA from VCTL; plates at 1.8 uV
    * - R3
      - A line through the open-circuit voltage and the short-circuit slope
        misses the pump current near 1 V.
@@ -63,21 +63,24 @@ Findings
      - serious
      - NMOS loads of 6.3 x 6.3 um (40 um2), pair of 10 x 2 um.
      - row vout_sigma, 40 seeds of the detector bench at tt
-     - 7.15 mV, extracted core, from ``signoff run signoff/core.toml``
+     - 6.18 mV, extracted core, from ``signoff run signoff/core.toml``
    * - R6
      - PMOS wells on VOUT are forward-biased while VOUT starts from 0 V.
      - serious
      - Each well is tied to the higher of its plate and VOUT by cross-coupled
-       PMOS, with a third PMOS on the opposite plate and a 6 x 6 um coupling
-       capacitor from the plate.
+       PMOS, with a third PMOS on the opposite plate and a coupling
+       capacitor from the plate, 4 x 4 um since the fourth vox attempt.
      - pump bench, row fwd_bias
-     - 0.228 V at tt, 0.212 V at slow, 0.270 V at fast; met
+     - 0.245, 0.253 and 0.250 V at tt, slow and fast; met
    * - R7
      - NAND gates fed only by CK hold one phase high while CK rests low.
      - minor
      - RUN enters the P1 gate and TAP, which rests low, enters the P2 gate.
+       Since the fourth vox attempt RUNB holds P2 high at rest on purpose,
+       and P1 rests low.
      - nonoverlap bench (p1_rest_v, p2_rest_v); powerdown (ph_max_v)
-     - both phases under 1 uV at rest at tt (0.17 uV)
+     - P1 0.17 uV at rest at tt, P2 at VSW; both plate drives under
+       1.8 uV in power-down at fast
 
 Cases of the second reading
 ---------------------------
@@ -108,9 +111,10 @@ Cases of the second reading
      - With RUN in both NAND gates, a stop request in the CK-low half ends P2
        at once, and a restart with CK low starts a runt P2.
      - P2 is gated by TAP, a copy of the CK path without RUN, which stays high
-       until the CK-low half has ended and rests low.
+       until the CK-low half has ended and rests low. Since the fourth vox
+       attempt RUNB then holds P2 high through the rest.
      - nonoverlap bench, 20 stops spread across the period, row stop_phase
-     - shortest phase 95.5 % of half the period at tt
+     - shortest phase 95.4 % of half the period at tt
 
 Review of the first cut
 -----------------------
@@ -135,12 +139,14 @@ Review of the first cut
        high plate within 1.32 V of the substrate. The well coupling
        capacitor went to 8 x 8 um on the extracted core, for the fwd_bias
        row. The first plate edge after rest, at each burst start, still
-       overshoots, and vox stays on the pending list.
+       overshoots. The fourth attempt tames it: phase 2 rests high, so a
+       burst starts with a falling plate; VSW rises in 0.1 to 0.3 us after
+       EN; the plate drivers' last PMOS is 10 um, so a rested plate rises
+       slowly enough; the well coupling is 4 x 4 um. The pump deck adds a
+       burst start after 0.2 us of rest (design notes, First plate edge
+       after rest).
      - pump bench, rows vox and fwd_bias
-     - vox 1.29 V at slow, 1.40 V at tt and 1.50 V at fast, all from the first
-       edge after rest; missed and listed. The start from 0 V stayed at or
-       under 1.23 V in the pump runs that the design notes name. fwd_bias
-       0.211 to 0.270 V, met
+     - vox 1.237, 1.225 and 1.262 V at tt, slow and fast, met; fwd_bias 0.245, 0.253 and 0.250 V at tt, slow and fast, met
    * - F2
      - No bench changed mode: EN falling within a burst, and VIN ramping from
        0 V with EN high.
@@ -204,10 +210,13 @@ Review of the first cut
      - Power-down input current at fast rose from 14.4 to 127 nA with the
        start-up clamps.
      - minor
-     - Deferred: the row is met with 49 % margin, and the fix waits until
-       every part of the specification stands.
+     - Not mended. Without the clamps the powerdown bench gave 33.9 nA on
+       the schematic, but the start from an empty output then forward-biased
+       the wells by up to 0.37 V, since the wells float until the plates pass
+       a threshold, and plates held at a defined level in power-down were not
+       built.
      - powerdown bench at fast, row pd_current
-     - 127.0 nA at fast, met
+     - 127.1 nA at fast, met
    * - H1
      - EN rising on a charged output pumped blind through the detector's
        start hold: 1.267 V at fast and 0.9 V, 1.141 V at tt after EN was low
@@ -232,7 +241,7 @@ Review of the first cut
        pump deck skips its start from an empty output in the model bench;
        KLU solves the macro's decks.
      - `time .ci/run` on a clean clone
-     - 129.3 CPU-minutes (user 128.4, system 0.9) and 19.3 minutes on 8
+     - 117.5 CPU-minutes (user 116.6, system 0.9) and 17.6 minutes on 8
        cores
    * - H3
      - The model rose 0.486 V at fast after an enable on a charged output,
@@ -241,7 +250,9 @@ Review of the first cut
      - The model's ring takes STOP, held above the lockout for the hold
        time after EN.
      - model bench, row peak_model
-     - peak_model 14.3, 23.4 and 7.2 mV at tt, slow and fast
+     - peak_model 31.4, 46.9 and 15.8 mV at tt, slow and fast since the
+       fourth vox attempt; missed at tt and slow and listed (design notes,
+       Real-number model)
    * - H4
      - The flow script fixed FLOW_HOME, the input-capacitor target typed in
        its burst currents, the model bench typed in the lockout and the
@@ -260,10 +271,10 @@ Review of the first cut
        states.
      - minor
      - The datasheet cites the kit's model cards (1.6 V on VGS to VSB) and
-       states the 1.32 V that the design holds itself to. The untried fix of
-       vox is the fourth attempt, with the doubler's open rows.
+       states the 1.32 V that the design holds itself to. The fourth attempt
+       on vox met the row (F1).
      - datasheet; row vox
-     - vox 1.40, 1.29 and 1.50 V at tt, slow and fast; missed and listed
+     - vox 1.237, 1.225 and 1.262 V at tt, slow and fast, met
    * - V1
      - The level shifter drew 5.32 uA from VCTL at fast, 0.65 V and 5 uA,
        against a 200 nA budget, from its output inverter left half on while
@@ -274,3 +285,9 @@ Review of the first cut
      - VCTL current in regulation 8 to 249 nA; level shifter with DET high
        0.008 to 37.8 nA
 
+The pump at the ss, 0 C, 0.65 V crossing with bcs passives gave 10.7 uA
+against its 12 uA budget. The flying capacitors are now 38 x 38 um (2.17 pF,
+the plan allows 2.5 pF), and
+``signoff sim crossings/hoswake.toml pump --corner ss_cold_bcs`` with the
+core extracted gave 13.3 uA. The detector's 2.14 uA at fast, over the
+plan's 2 uA, is left as it is, for the reason that the design notes give.

@@ -2,20 +2,20 @@
 
 module hoswake #(
     // ring oscillator
-    parameter real F_OSC_LO = 41344120,
-    parameter real F_OSC_HI = 78554890,
+    parameter real F_OSC_LO = 41343830,
+    parameter real F_OSC_HI = 78556530,
 
     // doubler
-    parameter real ISAT_LO = 3.3199205e-05,
-    parameter real ISAT_HI = 0.0001252097,
-    parameter real VOC_LO = 1.124508,
-    parameter real VOC_HI = 1.545348,
-    parameter real ROUT_LO = 5816.88665011,
-    parameter real ROUT_HI = 4802.68989654,
+    parameter real ISAT_LO = 3.723279e-05,
+    parameter real ISAT_HI = 0.0001383962,
+    parameter real VOC_LO = 1.134391,
+    parameter real VOC_HI = 1.556192,
+    parameter real ROUT_LO = 5330.44545957,
+    parameter real ROUT_HI = 4411.85935772,
 
     // detector
-    parameter real IQ_LO = 1.233286e-06,
-    parameter real IQ_HI = 1.233286e-06,
+    parameter real IQ_LO = 1.233285e-06,
+    parameter real IQ_HI = 1.233285e-06,
     parameter real V_TRIP_LO = 1.001297,
     parameter real V_TRIP_HI = 1.001297,
     parameter real V_HYST_LO = 0.0125653,
@@ -28,9 +28,9 @@ module hoswake #(
     parameter real T_START_HI = 8.20091e-07,
     parameter real T_HOLD_LO = 6.88756e-07,
     parameter real T_HOLD_HI = 6.88756e-07,
-    parameter real T_SOFT_LO = 2e-07,
-    parameter real T_SOFT_HI = 1e-07,
-    parameter real V_LOCKOUT = 0.6462902,
+    parameter real T_SOFT_LO = 2.502996e-07,
+    parameter real T_SOFT_HI = 1.731499e-07,
+    parameter real V_LOCKOUT = 0.6462882,
 
     // output
     parameter real C_OUT = 1.000475e-10,

@@ -24,10 +24,10 @@ an enable on a charged output, when the ring waits and TRIP stays low.
 
 ## Results
 
-The figures were made by `.ci/run` on a clean clone of commit 48354b9, with
+The figures were made by `.ci/run` on a clean clone of commit 89d5cd6, with
 HOME empty and PATH reduced to the system directories (the `signoff run` of
 each configuration inside it, read from its `spec/values.csv`). It took
-19.3 minutes on 8 cores and 129.3 CPU-minutes (user 128.4, system 0.9),
+17.6 minutes on 8 cores and 117.5 CPU-minutes (user 116.6, system 0.9),
 against a budget of 130. Corners are tt (0.75 V, 27 C), slow (ss, 0.65 V,
 0 C, wcs passives) and fast (ff, 0.9 V, 85 C, bcs passives). Where a row
 runs at several input and load points, the worst figure of each corner is
@@ -41,17 +41,17 @@ times its own slow and fast Liberty corners.
 
 | row | limit | tt | slow | fast | source | status |
 |---|---|---|---|---|---|---|
-| vout_mean (V) | 0.95 to 1.05 | 0.997 to 1.02 | 0.995 to 1.02 | 0.994 to 1.01 | extracted | met |
-| ripple (mV) | at most 100 | 77.4 | 80.3 | 87.0 | extracted | met |
+| vout_mean (V) | 0.95 to 1.05 | 0.999 to 1.02 | 0.996 to 1.02 | 0.995 to 1.02 | extracted | met |
+| ripple (mV) | at most 100 | 84.4 | 85.2 | 97.4 | extracted | met |
 | wakeup (us) | at most 20 | 6.19 | 10.9 | 4.44 | extracted | met |
 | pd_current (nA) | at most 250 |  |  | 127 | extracted | met |
-| iq (uA) | at most 12 | 3.39 |  |  | extracted | met |
-| efficiency (%), stretch | at least 25 | 33.8 |  |  | extracted | met |
-| droop (mV), stretch | at most 50 | 26.9 | 16.4 | 42.1 | extracted | met |
-| function_tt (V) | 0.95 to 1.05 | 0.997 |  |  | extracted | met |
-| function (V) | 0.95 to 1.05 | 0.997 | 0.996 | 0.995 | extracted | met |
+| iq (uA) | at most 12 | 3.66 |  |  | extracted | met |
+| efficiency (%), stretch | at least 25 | 42.2 |  |  | extracted | met |
+| droop (mV), stretch | at most 50 | 34.8 | 21.3 | 48.8 | extracted | met |
+| function_tt (V) | 0.95 to 1.05 | 0.999 |  |  | extracted | met |
+| function (V) | 0.95 to 1.05 | 0.999 | 0.998 | 0.994 | extracted | met |
 | startup (V) | at least 0.95 | 1.00 | 1.00 | 1.00 | extracted | met |
-| model_agreement (%) | at most 10 | 0.05 | 4.54 | 0.07 | model, extracted | met |
+| model_agreement (%) | at most 10 | 4.09 | 9.11 | 0.08 | model, extracted | met |
 | logic_bench (failures) | at most 0 | 0 |  |  | RTL with the model | met |
 | logic_reset (unknown outputs) | at most 0 | 0 |  |  | RTL | met |
 | flow_setup_slack (ns) | at least 0 | 4.63 |  |  | routed, slow and fast Liberty | met |
@@ -64,41 +64,43 @@ the model's pump and peak.
 
 | row | limit | tt | slow | fast | source | status |
 |---|---|---|---|---|---|---|
-| pump_iout (uA) | at least 12 |  | 13.2 |  | extracted | met |
+| pump_iout (uA) | at least 12 |  | 14.3 |  | extracted | met |
 | det_false_high (ns) | at most 0 | 0 | 0 | 0 | extracted | met |
-| vout_peak_enable (V) | at most 1.10 | 1.067 | 1.057 | 1.064 | extracted | met |
-| pump_model (%) | at most 10 | 4.52 | 4.60 | 8.23 | model, extracted | met |
-| peak_model (mV) | at most 25 | 14.3 | 23.4 | 7.24 | model, extracted | met |
-| fwd_bias (V) | at most 0.3 | 0.228 | 0.212 | 0.270 | extracted | met |
-| vox (V) | at most 1.32 | 1.40 | 1.29 | 1.50 | extracted | missed, pending |
+| vout_peak_enable (V) | at most 1.10 | 1.062 | 1.043 | 1.076 | extracted | met |
+| pump_model (%) | at most 10 | 4.82 | 2.48 | 7.35 | model, extracted | met |
+| peak_model (mV) | at most 25 | 31.4 | 46.9 | 15.8 | model, extracted | missed at tt and slow, pending |
+| fwd_bias (V) | at most 0.3 | 0.245 | 0.253 | 0.250 | extracted | met |
+| vox (V) | at most 1.32 | 1.24 | 1.23 | 1.26 | extracted | met |
 | ring_frequency (MHz) | at least 25 |  | 29.9 |  | schematic | met |
-| dead_time (%) | at most 5 | 1.44 | 3.25 | 0.753 | schematic | met |
-| vsw_droop (mV) | at most 30 | 12.6 | 2.76 | 24.8 | extracted | met |
-| stop_phase (%) | at least 90 | 95.5 | 90.4 | 98.2 | schematic | met |
-| dead_positive (ns) | at least 0 | 0.255 | 1.09 | 0.092 | schematic | met |
+| dead_time (%) | at most 5 | 1.44 | 3.31 | 0.753 | schematic | met |
+| vsw_droop (mV) | at most 30 | 10.8 | 1.68 | 22.6 | extracted | met |
+| stop_phase (%) | at least 90 | 95.4 | 90.3 | 98.2 | schematic | met |
+| dead_positive (ns) | at least 0 | 0.257 | 1.11 | 0.092 | schematic | met |
 | pgood_hold (drops) | at most 0 | 0 | 0 | 0 | extracted | met |
-| ring_rest (V) | at most 0.05 | 1.2e-06 | 1.7e-06 | 9.2e-06 | schematic | met |
-| plates_off (V) | at most 0.05 | 3.0e-08 | 3.1e-09 | 1.6e-06 | extracted | met |
-| modes_plates (V) | at most 0.05 | 1.8e-04 | 2.5e-02 | 3.9e-05 | extracted | met |
-| modes_rewake (us) | at most 20 | 2.18 | 3.89 | 1.71 | extracted | met |
-| modes_ramp (V) | 0.95 to 1.05 | 0.999 | 0.996 | 0.994 | extracted | met |
+| ring_rest (V) | at most 0.05 | 3.5e-07 | 4.9e-08 | 8.7e-06 | schematic | met |
+| plates_off (V) | at most 0.05 | 2.9e-08 | 2.6e-09 | 1.8e-06 | extracted | met |
+| modes_plates (V) | at most 0.05 | 1.2e-02 | 1.2e-02 | 1.2e-02 | extracted | met |
+| modes_rewake (us) | at most 20 | 2.05 | 3.58 | 1.64 | extracted | met |
+| modes_ramp (V) | 0.95 to 1.05 | 1.000 | 1.000 | 0.994 | extracted | met |
 
 The rows of the drawn core, from `signoff run signoff/core.toml`:
 
 | row | limit | tt | slow | fast | source | status |
 |---|---|---|---|---|---|---|
-| vout_sigma (mV), 40 seeds | at most 8 | 7.15 |  |  | extracted | met |
+| vout_sigma (mV), 40 seeds | at most 8 | 6.18 |  |  | extracted | met |
 
-vox misses at tt and fast on the first plate edge after rest; the design
-notes give the attempts. The ripple at fast, 0.9 V and 5 uA rose from 74.5
-to 87.0 mV with the detector's STOP gate, whose inputs load OUT3, and the
-regulation level's sigma from 6.48 to 7.15 mV; both rows stay met.
+vox is met since phase 2 rests high, VSW rises softly after EN and the plate
+drivers rise at half their former speed (design notes, First plate edge
+after rest). That costs margin at fast, 0.9 V: the ripple at 5 uA rose from
+87.0 to 97.4 mV and the droop from 42.1 to 48.8 mV, both still met.
+The model's peak after an enable below the lockout no longer follows the
+circuit at tt and slow (peak_model 31.4 and 46.9 mV against 25 mV); it is on
+the pending list with its reason.
 
 Outside CI, `make crossings` runs the ring, nonoverlap, taper, pump and
 detector benches at three crossings of the ranges; its figures are in the
-design notes. There the pump gives 10.7 uA at 0.99 V at ss, 0 C and
-0.65 V with bcs passives, under its 12 uA budget, and this stays on the
-pending list.
+design notes. With 38 x 38 um flying capacitors the pump gives 13.3 uA
+at 0.99 V at ss, 0 C and 0.65 V with bcs passives, against its 12 uA budget.
 
 ## Pins
 
@@ -157,7 +159,7 @@ fails as installed.
 
 ![core](doc/core.png)
 
-`layout/core.py` draws the core, 175.72 x 99.43 um (17472 um2), from the
+`layout/core.py` draws the core, 179.72 x 99.43 um (17870 um2), from the
 kit's PCells with hand-placed metal: `layout/doubler.py` on the left,
 `layout/detector.py` on the right. `make layout` writes
 `build/layout/core.gds`, and `make picture` renders `doc/core.png` from it.
@@ -166,7 +168,7 @@ kit's PCells with hand-placed metal: `layout/doubler.py` on the left,
   its charge switch, its well coupling capacitor and an n-well of its own
   for the transfer switch, the well selection and the clamp. A substrate
   tie runs under both charge switches.
-- The area above the doubler, about 104 x 59 um, is empty: the bounding box
+- The area above the doubler, about 108 x 57 um, is empty: the bounding box
   follows the detector's height.
 - The comparator's PMOS pair and its NMOS loads are each a common-centroid
   ABBA row with a dummy at each end.
@@ -204,8 +206,8 @@ and wake-up measurement, then `signoff run` on each configuration in
 `.ci/run` installs what the tests need (make, and pytest and numpy from the
 distribution's packages for `/usr/bin/python3`) and calls `make test` after a
 clean build, which draws the core. It passes with an empty HOME and PATH
-reduced to the system directories. The CI run named above took 19.3
-minutes on 8 cores and 129.3 CPU-minutes; the design notes (section CI time)
+reduced to the system directories. The CI run named above took 17.6
+minutes on 8 cores and 117.5 CPU-minutes; the design notes (section CI time)
 give where the time goes. A 2-core machine takes about four times the wall
 time, within CI's 120 minutes.
 

@@ -442,10 +442,11 @@ Typical curves
 ``make plots`` runs the benches and the model, keeps their data under
 ``build/plots/`` and draws these curves with ``doc/plots.py``, which stamps
 each picture as generated. The curves below were drawn on the tree of commit
-a81778a, whose circuits and benches are those of the CI run named under
-Electrical characteristics, with the core extracted and the other blocks on
-their schematics, outside CI. Their wake-up times and their regulation
-figures at 5 uA equal that run's.
+c015487, whose circuits and benches are those of the CI run named under
+Electrical characteristics (89d5cd6), with the core extracted and the other
+blocks on their schematics, outside CI; its model takes the typical
+parameters of that run as defaults. Their wake-up times and their regulation
+figures at 0.9 V and 5 uA equal that run's.
 
 .. image:: wakeup.png
    :alt: wake-up of VOUT and PGOOD at tt, slow and fast

@@ -520,7 +520,7 @@ held pass counted:
 The 1.50 V appears from gate to bulk of the opposite charge switch, whose
 channel is inverted at that moment, between VIN and its plate at about
 1 V, so its oxide sees 0.5 to 0.6 V from gate to source and drain. The specification counts gate to bulk
-as well, so the vox row is missed at tt and fast and stays listed in
+as well, so the vox row was missed at tt and fast and listed in
 signoff/pending. Holding the plates at VIN is not enough at fast, a
 diode-connected clamp conducts only above VOUT plus its threshold, about
 1.39 V at tt, and wider transfer switches load the plates for little gain.

@@ -228,10 +228,9 @@ time, within CI's 120 minutes.
 `signoff` is the project's sign-off tool and must be installed to run the
 tests. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 In the CI run named above, `signoff/core.toml` gave SIGNOFF PASS and
-`signoff/hoswake.toml` SIGNOFF OPEN: the one item that fails, vox at tt
-and fast, is listed in `signoff/pending`, which CI prints after the
-verdicts. The list also holds the pump's current at one crossing, which
-misses outside CI. Every part of the specification is built. Four planted
+`signoff/hoswake.toml` SIGNOFF OPEN: the one item that fails, peak_model
+at tt and slow, is listed in `signoff/pending`, which CI prints after the
+verdicts. Every part of the specification is built. Four planted
 faults are caught: the divider tap (LVS of the core), the power gate's
 polarity (pd_current), a ring stage's length (ring_frequency) and the
 controller's low count (logic_bench).

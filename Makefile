@@ -7,7 +7,7 @@ CORE_GDS := build/layout/core.gds
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CROSSINGS := ff_hot_low,ss_cold_bcs,ff_hot_wcs
 
-.PHONY: all build layout picture sim logic test unit signoff crossings input-capacitor plots clean
+.PHONY: all build layout picture sim logic test unit signoff crossings cold-sweep starter-deck input-capacitor plots clean
 
 all: build
 
@@ -55,6 +55,18 @@ signoff: build
 crossings: build
 	signoff sim crossings/hoswake.toml ring nonoverlap taper pump detector \
 	  --corner $(CROSSINGS) -j 8 --out build/crossings
+
+# the starter deck's stress checks, typed out from the starter netlist
+starter-deck:
+	$(PYTHON) benches/starter_deck.py
+
+# below the monitor's trip: 0.45 V held, and the input stepped through the
+# trips, at every corner, outside CI
+cold-sweep: build
+	signoff sim crossings/hoswake.toml cold_regulation --corner tt,slow,fast \
+	  --at vdd=0.45 --at iload=0,1u -j 6 --out build/cold_sweep/regulation
+	signoff sim crossings/hoswake.toml handover --corner tt,slow,fast,$(CROSSINGS) \
+	  --at iload=1u --at ramp=12u,0.5u -j 8 --out build/cold_sweep/handover
 
 # input droop with 1 nF at VIN behind 1 and 10 kOhm, outside CI
 input-capacitor: build

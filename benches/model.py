@@ -12,7 +12,8 @@ sys.path.insert(0, str(ROOT / "model"))
 import fit
 
 VIN_ENDS = {"LO": 0.65, "HI": 0.9}
-CELLS = ("powergate", "ring_osc", "nonoverlap", "taper", "core", "ls_det", "outcap")
+CELLS = ("powergate", "ring_osc", "nonoverlap", "taper", "core", "ls_det", "outcap", "vinmon",
+         "starter")
 STOP = 22e-6
 WAKE_TAIL = 2.5e-6
 T_ENABLE = 100.5e-9

@@ -28,8 +28,11 @@ vstop stop_src 0 pwl(0 0 161.00n 0 162.00n 1.0 261.00n 1.0 262.00n 0 414.70n 0 4
 + 4841.10n 0 4842.10n 1.0 4941.10n 1.0 4942.10n 0 5140.70n 0 5141.70n 1.0
 + 5240.70n 1.0 5241.70n 0 5443.00n 0 5444.00n 1.0)
 rstop stop_src stop 1k
+* input monitor's call held off
+vlowin lowin_src 0 0
+rlowin lowin_src lowin 1k
 
-xring vsw 0 en stop ck run tap ring_osc
+xring vsw 0 en stop lowin ck run tap ring_osc
 xphase vsw 0 ck run p1 p2 tap nonoverlap
 
 * buffers, flying-capacitor plates and macro wiring

@@ -12,10 +12,13 @@ renable en_src en 1k
 .param rest=0
 vstop stop_src 0 pwl(0 0 1u 0 1.001u {rest} 1.2u {rest} 1.201u 0)
 rstop stop_src stop 1k
+* input monitor's call held off
+vlowin lowin_src 0 0
+rlowin lowin_src lowin 1k
 
 * clock chain of the macro, running free
 xgate vin vctl 0 en vsw enb powergate
-xring vsw 0 en stop ck run tap ring_osc
+xring vsw 0 en stop lowin ck run tap ring_osc
 xphase vsw 0 ck run p1 p2 tap nonoverlap
 xbuf1 vsw 0 enb p1 ph1 taper
 xbuf2 vsw 0 enb p2 ph2 taper

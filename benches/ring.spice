@@ -11,8 +11,11 @@ venable en_src 0 pwl(0 0 10n 0 11n {vctl})
 renable en_src en 1k
 vstop stop_src 0 pwl(0 0 1500n 0 1501n 1.0 1700n 1.0 1701n 0)
 rstop stop_src stop 1k
+* input monitor's call held off
+vlowin lowin_src 0 0
+rlowin lowin_src lowin 1k
 
-xring vsw 0 en stop ck run tap ring_osc
+xring vsw 0 en stop lowin ck run tap ring_osc
 xphase vsw 0 ck run p1 p2 tap nonoverlap
 
 * macro wiring and taper inputs

@@ -32,22 +32,33 @@ rpgood pgood 0 1meg
 
 .ic v(vout)=0
 
+* 22 us for the wake-up row. the start below the monitor's trip runs longer,
+* with a 2 ns step limit that keeps its figures and takes a third of the time
+.param tlimit=22u tmax=0.5n
+.csparam tlimit={tlimit}
+.csparam tmax={tmax}
+
 .control
 set num_threads=1
 * the controller's bridges make ngspice cut trtol to 1; 7 is what the
 * decks without them run at
 set xtrtol=7
-save vout pgood
+save vout pgood xdut.xstart.mid xdut.xstart.top2a xdut.xstart.top2b
 
 * pause at the first rise of pgood, then run on for the 1 us mean and a margin
 stop when v(pgood) > 0.6
-tran 0.2n 22u 0 0.5n
-if time[length(time) - 1] lt 22u
+tran 0.2n $&tlimit 0 $&tmax
+if time[length(time) - 1] lt tlimit
   let settle_end = time[length(time) - 1] + 2.5u
   delete all
   stop when time > $&settle_end
   resume
 end
+
+* the starter's highest node, which stays near VOUT unless the starter runs
+let starter_top = max(vecmax(v(xdut.xstart.top2a)), vecmax(v(xdut.xstart.top2b)))
+let starter_peak_v = max(starter_top, vecmax(v(xdut.xstart.mid)))
+print starter_peak_v
 
 * settled: 1 us running mean within 3% of final, with pgood high
 * linearize grids up to the requested stop, so samples past the pause are dropped

@@ -16,8 +16,13 @@ XNG4 G3 EN VSS VSS sg13_lv_nmos w=0.15u l=5u
 XPG HG EN VCTL VCTL sg13_lv_pmos w=1u l=0.13u
 XCG HG VSW cap_cmim w=8u l=8u
 
-* header, 32 um refills the reservoir between plate edges
-XPH VSW HG VIN VIN sg13_lv_pmos w=4u l=0.13u ng=2 m=8
+* header, 48 um for the starter's drive at 0.5 V, ss and 0 c, where
+* 32 um let VSW sag 60 mV and cost a fifth of its current
+XPH VSW HG VIN VIN sg13_lv_pmos w=4u l=0.13u ng=2 m=12
+
+* discharges VSW in power-down. the monitor and the starter run from VSW,
+* and on a rail decaying from 0.9 V the monitor could call the starter
+XND VSW ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * local reservoir for the plate edges, 24 pF
 XCR1 VSW VSS cap_cmim w=90u l=90u

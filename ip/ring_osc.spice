@@ -1,13 +1,17 @@
-.subckt ring_osc VSW VSS EN STOP CK RUN TAP
-* stop request
+.subckt ring_osc VSW VSS EN STOP LOWIN CK RUN TAP
+* stop request, on STOP or LOWIN
 * EN and STOP swing above VSW, which only turns their p-devices harder off.
 * minimum devices, these nets switch once per burst
 XNS NSTOP STOP VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XPS NSTOP STOP VSW VSW sg13_lv_pmos w=0.3u l=0.13u
-XNH1 HALT EN H1 VSS sg13_lv_nmos w=0.3u l=0.13u
-XNH2 H1 NSTOP VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XNW NLOWIN LOWIN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPW NLOWIN LOWIN VSW VSW sg13_lv_pmos w=0.3u l=0.13u
+XNH1 HALT EN H1 VSS sg13_lv_nmos w=0.45u l=0.13u
+XNH2 H1 NSTOP H2 VSS sg13_lv_nmos w=0.45u l=0.13u
+XNH3 H2 NLOWIN VSS VSS sg13_lv_nmos w=0.45u l=0.13u
 XPH1 HALT EN VSW VSW sg13_lv_pmos w=0.3u l=0.13u
 XPH2 HALT NSTOP VSW VSW sg13_lv_pmos w=0.3u l=0.13u
+XPH3 HALT NLOWIN VSW VSW sg13_lv_pmos w=0.3u l=0.13u
 
 * run latch
 * RUN and the ring gate form a set-reset pair that S0 low holds set. RUN can
@@ -69,6 +73,7 @@ CS4 S4 VSS 1f
 CS5 S5 VSS 1f
 CS6 S6 VSS 1f
 CHALT HALT VSS 1f
+CNLOWIN NLOWIN VSS 1f
 CRUN RUN VSS 2f
 CCK CK VSS 3f
 CTAPR TAPR VSS 1f

@@ -54,8 +54,9 @@ set num_threads=1
 set xtrtol=7
 save vout vin xdut.lowin vsense#branch vctlsense#branch vloadsense#branch pgood0 pgood1 pgood2 pgood3
 
-* the monitor's hold, the detector's start and the first count of PGOOD
-* are over by 7 us at every corner, so the window opens at 8 us.
+* the monitor's hold and the detector's start are over, and the output is
+* back at its trip, by 7 us at every corner, so the window opens at 8 us.
+* PGOOD first rises 5.2 to 8.6 us after EN, and its drops count from there.
 * a 2 ns step limit gives the 0.5 ns figures within 1 mV in a third of the time
 tran 0.2n 12u 0 2n
 

@@ -263,8 +263,6 @@ while pass lt 2
     let peak = max(peak, vecmax(abs(plate1a - vswlow) - outside))
     let peak = max(peak, vecmax(abs(vss - vswlow) - outside))
     let peak = max(peak, vecmax(abs(plate1b - vswlow) - outside))
-    let peak = max(peak, vecmax(abs(boosta - vswlow) - outside))
-    let peak = max(peak, vecmax(abs(boostb - vswlow) - outside))
     let peak = max(peak, vecmax(abs(boosta - boostb) - outside))
     let peak = max(peak, vecmax(abs(boostb - vin) - outside))
     let peak = max(peak, vecmax(abs(boostb - vss) - outside))
@@ -404,8 +402,8 @@ while pass lt 2
     let bias = max(bias, vecmax(vss - plate1b - outside))
     let bias = max(bias, vecmax(plate1b - vsw - outside))
     let bias = max(bias, vecmax(vss - boosta - outside))
-    let bias = max(bias, vecmax(vss - boostb - outside))
     let bias = max(bias, vecmax(vss - vin - outside))
+    let bias = max(bias, vecmax(vss - boostb - outside))
     let bias = max(bias, vecmax(boosta - wellba - outside))
     let bias = max(bias, vecmax(vin - wellba - outside))
     let bias = max(bias, vecmax(boostb - wellbb - outside))

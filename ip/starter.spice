@@ -85,10 +85,6 @@ XNTB3 PLATE1B TB2 VSS VSS sg13_lv_nmos w=16u l=0.3u ng=4
 XPTB3 PLATE1B TB2 VSW VSW sg13_lv_pmos w=96u l=0.2u ng=24
 XNLA PLATE1A VSWLOW VSS VSS sg13_lv_nmos w=1u l=0.3u
 XNLB PLATE1B VSWLOW VSS VSS sg13_lv_nmos w=1u l=0.3u
-* booster tops low while VSW is off. at VIN they held the charge switches on,
-* and in power-down VIN charged an empty output through the second stage
-XNKA BOOSTA VSWLOW VSS VSS sg13_lv_nmos w=0.5u l=0.3u
-XNKB BOOSTB VSWLOW VSS VSS sg13_lv_nmos w=0.5u l=0.3u
 
 * gate booster, a small doubler on the first stage plates
 * its tops swing from VIN to twice VIN and drive the charge switches of both stages
@@ -99,10 +95,9 @@ CPBB PLATE1B VSS 6.3f
 XNBA BOOSTA BOOSTB VIN VSS sg13_lv_nmos w=6u l=0.5u
 XNBB BOOSTB BOOSTA VIN VSS sg13_lv_nmos w=6u l=0.5u
 * the n-devices alone leave the tops a threshold short of VIN at ss,
-* the p-devices finish the charge in the opposite phase.
-* l=0.5u, they leak into the held-down tops in power-down
-XPBA BOOSTA GATE1B VIN WELLBA sg13_lv_pmos w=6u l=0.5u
-XPBB BOOSTB GATE1A VIN WELLBB sg13_lv_pmos w=6u l=0.5u
+* the p-devices finish the charge in the opposite phase
+XPBA BOOSTA GATE1B VIN WELLBA sg13_lv_pmos w=4u l=0.2u
+XPBB BOOSTB GATE1A VIN WELLBB sg13_lv_pmos w=4u l=0.2u
 * well selection, higher of VIN and the top
 XWBA1 WELLBA VIN BOOSTA WELLBA sg13_lv_pmos w=0.5u l=0.2u
 XWBA2 WELLBA BOOSTA VIN WELLBA sg13_lv_pmos w=0.5u l=0.2u

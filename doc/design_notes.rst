@@ -38,6 +38,20 @@ Departures from the architecture
        cap_cmim from HG to VSW.
      - VSW rises in 0.1 to 0.3 us after EN, so the first plate edges after an
        enable are small. See the section on the first plate edge after rest.
+   * - powergate
+     - The header is 48 um (the architecture's sizing gave 32 um), and an NMOS
+       on ENB discharges VSW in power-down.
+     - The starter's current at 0.50 V and slow (see Cold start below
+       0.65 V), and a monitor that must not run on a decaying VSW.
+   * - starter
+     - The second stage's plates are driven from MID, the first stage's
+       output, not from VSW.
+     - The header cannot carry twice the starter's output current at 0.50 V
+       and slow. See Cold start below 0.65 V.
+   * - vinmon
+     - The comparator's pair is NMOS, with a resistor tail and no bias
+       branch.
+     - Inputs at 0.30 V leave a PMOS pair no headroom at 0.57 V and slow.
    * - taper
      - The last stage's PMOS is 10 um, not 20 um.
      - A plate that rests charged to VIN rises slowly enough for its transfer
@@ -1083,6 +1097,269 @@ the ripple at fast, 0.9 V and 5 uA from 74.5 to 87.0 mV and the droop at
 fast from 35.2 to 42.1 mV. Both stay inside their limits. The sigma of the
 regulation level over the 40 seeds rose from 6.48 to 7.15 mV, inside 8 mV.
 
+Cold start below 0.65 V
+-----------------------
+
+Below about 0.6 V the doubler cannot hold 1.00 V, so an input monitor on
+VSW hands the output to a second pump, the starter. The monitor's output
+LOWIN stops the main ring through the same run latch as STOP, and the
+starter runs while LOWIN is high and STOP is low. Figures in this section
+come from the CI run that the README names unless a run is given.
+
+Input monitor
+~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 35 40
+
+   * - part
+     - size
+     - reason
+   * - divider
+     - 8 units of rhigh, 0.5 x 400 um each, tap at half VSW
+     - 8.7 MOhm, about 86 nA at 0.75 V. Equal units for an interdigitated
+       layout with dummies, as the detector's divider.
+   * - tap lead
+     - 14 x 14 um cap_cmim from the tap to VSW
+     - The tap starts above its ratio while VSW ramps, so the comparator
+       settles from the safe side. It also carries VSW's plate-edge ripple
+       to the tap, so the pair sees a nearly constant ratio.
+   * - input pair
+     - NMOS, 8 x 0.5/4 um a side (16 um2)
+     - With the inputs at 0.30 V a PMOS pair has no headroom at slow once
+       VSW is near 0.57 V. The NMOS pair runs in weak inversion.
+   * - tail
+     - 9 units of rhigh to ground
+     - No bias branch and no start-up circuit. The tail current is 8 to
+       34 nA from slow to fast.
+   * - loads and second stage
+     - PMOS mirrors of 2 x 2/2 um, NMOS 0.5/12 um mirror, second stage
+       switching where OUT equals SINK
+     - Keeps the systematic offset under 1 mV at every corner.
+   * - hysteresis
+     - a ninth pair unit switched onto the side that holds the state
+     - 14 to 17 mV at VIN. The switches sit on the drain side: on the source
+       side ngspice stopped with a too small timestep at the flip.
+   * - start hold
+     - 4 rhigh units into a 16 x 16 um cap_cmim, squared into WAIT
+     - WAIT forces the comparator to the VIN-above state and gates the output
+       NOR, so LOWIN is low through the start whatever the comparator does.
+       The hold is 1.3 to 4.1 us at 0.50 V.
+   * - LOWIN
+     - 4 x 4 um cap_cmim to ground
+     - Absorbs the charge coupled in by the VSW ramp. Without it LOWIN rose
+       50 mV at slow during the start.
+
+Starter
+~~~~~~~
+
+The starter is a tripler of two cascaded cross-coupled stages. The first
+stage is a doubler from VIN to MID, with plates driven from VSW. The second
+stage charges its flying capacitors from VIN, and its plates are driven from
+MID, so its tops reach three times VIN and it delivers to VOUT. A small
+doubler on the first-stage plates, the booster, swings from VIN to twice VIN
+and drives the NMOS charge switches of both stages. The first stage's PMOS
+transfer gates swing from 0 V to twice VIN, from their own small doublers on
+the first taper stages.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 35 40
+
+   * - part
+     - size
+     - reason
+   * - ring
+     - a NAND gate and 14 inverters, L = 0.3 um, p-devices six times wider
+     - At 0.5 V, ss and 0 C an l = 0.13 um n-device does not pull down. The
+       ring runs at 5.1 MHz at slow and 49 MHz at fast at 0.50 V.
+   * - phases
+     - two three-input NAND gates on ring taps two stages apart
+     - Dead times of one and three ring stages. A cross-coupled NAND pair
+       with delay chains gave 15 to 35 ns of dead time and lost phase B at
+       15 MHz.
+   * - first-stage plate drivers
+     - taper factor 3, last stage 16 um NMOS and 96 um PMOS
+     - The last PMOS carries the whole first-stage transfer current.
+   * - flying capacitors
+     - four 52 x 52 um cap_cmim (4.1 pF), 35 fF plate parasitic each
+     - The pump is in its slow-switching limit at slow (Rout = 1 / 2fC per
+       stage at 5 MHz), so capacitance sets its current. 44.7 um gave 7.4 uA
+       at 0.99 V held, 52 um gives 8.3 uA.
+   * - charge switches
+     - NMOS 12 um, L = 0.5 um, gates on the booster
+     - L = 0.5 um has the lowest threshold at ss and 0 C.
+   * - transfer switches
+     - PMOS 8 um, L = 0.2 um, each in its own well with well selection
+     - The second stage's gates are the opposite tops, every gate stays within
+       about twice VIN of its terminals.
+   * - start-up clamps
+     - PMOS diodes from each second-stage top to VOUT
+     - Hold the tops within about 1 V of an empty output.
+   * - VSW-low detector
+     - an inverter from VIN on VSW
+     - Holds every plate and the booster tops low while VSW is off or
+       ramping.
+
+Departures from the plan, each needed for the current at 0.50 V, slow:
+
+* The second stage's plates are driven from MID, not from VSW. At ss, 0 C
+  and 0.5 V the power gate's header passed only 12 to 14 uA for 60 to
+  100 mV of droop, and a tripler with both stages on VSW draws twice its
+  output current from VSW. With MID driving the second stage, VSW carries
+  about the output current.
+* The power gate's header is 48 um, up from 32 um. With 32 um VSW sagged
+  60 mV under the starter and its current fell to 7.4 uA.
+
+Design failures of the cold start
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 45 40
+
+   * - block
+     - failure and cause
+     - fix
+   * - vinmon
+     - One stage into an inverter put the trip 13 mV low at tt and 27 mV off
+       at the tap at fast, because the inverter's threshold is far from the
+       balance point.
+     - A second stage that switches where OUT equals SINK.
+   * - vinmon
+     - An NMOS mirror of 2/2 um left SINK at 40 mV at fast, out of
+       saturation, an 18 mV offset at the tap.
+     - 0.5/12 um mirror devices.
+   * - vinmon
+     - A filter capacitor from the tap to VSS made the tap lag at the start,
+       and at 0.65 V and tt LOWIN rose to VSW after the hold.
+     - The tap lead goes to VSW, so the tap starts high.
+   * - vinmon
+     - A capacitor on OUT2 to set the start state lost the race at tt and
+       fast, with 0.2 us to spare.
+     - WAIT forces OUT low during the hold.
+   * - vinmon
+     - On a trip ramp of 1 mV/us the hysteresis read 24 mV against about
+       14 mV static, from the comparator's delay.
+     - The deck ramps at 0.1 mV/us with a 0.1 us step limit.
+   * - powergate
+     - While EN is low VSW kept its charge and decayed slowly, so the monitor,
+       supplied from VSW, could raise LOWIN on a rail passing 0.6 V with VIN
+       still at 0.9 V, and the starter would run at three times 0.9 V.
+     - An NMOS on ENB discharges VSW in power-down. The monitor deck drops EN
+       at 9 us in its 0.9 V start and prints VSW 3 us later (0.1 mV at tt).
+   * - starter
+     - With both stages' plates on VSW the header could not supply twice the
+       output current at 0.5 V and slow.
+     - Second-stage plates driven from MID, header 48 um.
+   * - starter
+     - Single fingers wider than about 16 um gave almost no current in the
+       kit's model (24 um gave 0.5 uA in place of about 10 uA).
+     - Wide devices are split into 4 um fingers.
+   * - starter
+     - A booster recharged by NMOS alone left its tops a threshold short of
+       VIN at slow.
+     - PMOS recharge in the opposite phase.
+   * - starter
+     - Transfer gates turned off from the last taper stage coincided with the
+       plate's fall and let MID flow back into the falling top (6.2 uA fell
+       to 2.0 uA).
+     - Turned off from the first taper stage, two stages early.
+   * - starter
+     - Without plate holds the plates rose 0.29 V over their driver wells
+       during the soft start of VSW.
+     - The VSW-low detector holds every plate low.
+   * - starter, macro
+     - The starter's booster latch (PARTNERA, PARTNERB) has no DC path while
+       both its devices are off, and the operating point of the macro failed:
+       ngspice fell back to a transient operating point, which ignores the
+       decks' ``.ic``, so the output of the handover deck started at 0.38 V
+       in place of 1.0 V. A precharge diode from VIN did not help.
+     - ``rshunt=1e12`` in the sign-off's ngspice options, 1 pS from every node
+       to ground. It adds about 1 nA to the macro's currents.
+   * - starter
+     - The first cut gave 5.6 uA at 0.99 V held at slow and 0.50 V against
+       6.6 uA, with 3 pF flying capacitors and the 32 um header.
+     - 48 um header (7.4 uA), then 52 um capacitors (8.3 uA), in runs of the
+       starter deck at slow and 0.50 V on copies of the tree.
+
+Starter in power-down
+~~~~~~~~~~~~~~~~~~~~~
+
+With the starter in place the powerdown bench at fast gives @PD@ nA from VIN
+against 250 nA (127 nA before). In power-down the booster's tops rest at VIN,
+so the charge switches of both stages are on, the second stage's tops sit at
+about 0.77 V, and the start-up clamps charge the empty output: in
+``signoff sim signoff/hoswake.toml powerdown --corner fast`` the output had
+reached 0.56 V at 20 us, where it reached 28 mV before. At slow the figure is
+192 nA and at tt 485 nA (the same command at those corners). The row stays on
+the pending list. These attempts were simulated with
+``signoff sim signoff/hoswake.toml powerdown --corner fast`` and the starter
+deck on copies of the tree:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - power-down current at fast
+     - why it was not kept
+   * - booster tops held low by NMOS on the VSW-low detector
+     - 554 nA, output no longer charged (33 mV at 20 us)
+     - The booster's PMOS, whose gate then rests near 0 V at slow, carried
+       8.8 uA from VIN into the held-down tops at slow (1.1 uA at tt), and the
+       operating point of the regulation decks at 0.50 V failed at slow, so
+       their output started at 0.31 V in place of 1.0 V.
+   * - as above, booster PMOS at L = 0.5 um
+     - 499 nA
+     - the same current at slow
+   * - booster PMOS and their wells on VSW in place of VIN
+     - 374 nA
+     - forward bias of 0.39 V, then 0.50 V, at slow and 0.50 V in the
+       starter deck
+   * - start-up clamps of the second stage at L = 1 um
+     - 793 nA
+     - higher, and forward bias 0.305 V at slow
+
+Moving the second stage's charge switches to VSW empties its tops in
+power-down, but cost a third of the current at slow (5.4 uA), and the
+powerdown runs on the schematic core then took about 1 ns steps and did not
+finish. The path that remains is the second stage's tops held at VIN less a
+threshold by the booster; a gate drive for the booster's PMOS that is high in
+power-down at every corner would close it.
+
+Stress over the starter's range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The starter deck starts from an empty output on 100 pF (3 us at slow, 1.5 us
+at tt, 1 us at fast, so the output reaches only 0.1 to 1.0 V), then holds the
+output at 0.5, 0.8 and 0.99 V and stops and restarts once. The largest gate
+voltage against source, drain or bulk and the largest junction forward bias,
+over every starter device:
+
+@STRESS@
+
+At 0.63 V the tops of the second stage reach about 1.9 V, the highest node of
+the macro. The handover deck shows where the starter actually runs: at slow,
+with the input ramped at 15 mV/us, the monitor gave the output to the starter
+at @VTS@ V on the way down and back to the doubler at @VTD@ V on the way up,
+because its comparator takes about 3 us at slow. The starter's stress above
+0.63 V during that late handover was not measured.
+
+Simulator options
+~~~~~~~~~~~~~~~~~
+
+The sign-off's ngspice options gained ``rshunt=1e12``, a 1 TOhm resistor from
+every node to ground. Without it the macro's operating point failed in decks
+that start charged (see the failure above), and ngspice's fallback, a
+transient operating point, does not hold the ``.ic`` of the output. At 1 V a
+node draws 1 pA through it, about 1 nA over the macro.
+
+The cold-start decks, and the wakeup deck's cold start and its 0.9 V start,
+run with a 2 ns step limit in place of 0.5 ns. At tt and 0.50 V the cold wake
+gave 8.1897 us against 8.1899 us, and cold regulation at 1 uA the same ripple
+(31.09 mV), in a third of the time.
+
 Layout of the core
 ------------------
 
@@ -1646,6 +1923,11 @@ Each fault is a patch under ``tests/faults/`` that signoff applies to a copy.
      - the controller's low count taken as three in place of four
      - the logic_bench row: 27 failures against 0, the first at a TRIP low
        of three cycles
+   * - vinmon_pair_swapped
+     - the input monitor's pair with the divider tap and the reference on
+       swapped gates
+     - the vinmon_start_low row at every corner: LOWIN rises to VSW once the
+       start hold ends at 0.9 V (@FAULTV@)
 
 The ring slip also moves the model. One run of the model bench at tt on a
 patched copy of the tree, outside CI

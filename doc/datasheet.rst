@@ -14,15 +14,18 @@ control domain's 4 MHz clock turns the detector's TRIP into PGOOD.
 
 .. code-block:: text
 
-     VIN 0.65-0.9 V                                                              VOUT 1.00 V
-       |                                                                             |
-     powergate --VSW--> ring_osc --CK,RUN,TAP--> nonoverlap --P1,P2--> taper x2 --PH1,PH2--> doubler --+-- outcap 100 pF
-       ^ EN, ENB          ^                                                                          |
-                          +--------------- STOP (high stops the ring) <----- detector <--------------+
-                                                                                |   ^ VREF 0.30 V
-                                                                               DET
-                                                                                v
-                                     PGOOD <-- pgood_ctrl (4 MHz) <-- TRIP -- ls_det
+     VIN 0.5-0.9 V                                                                         VOUT 1.00 V
+       |                                                                                       |
+     powergate --VSW--+--> ring_osc --CK,RUN,TAP--> nonoverlap --P1,P2--> taper x2 --PH1,PH2--> doubler --+-- outcap 100 pF
+       ^ EN, ENB      |      ^ STOP, LOWIN                                                                 |
+                      +--> vinmon --LOWIN (high below 0.60 V)--> ring_osc, starter                         |
+                      +--> starter, from VIN and VSW, runs on LOWIN and not STOP --------------------------+
+                                                                                                           |
+                             STOP (high stops both pumps) <------------------------------------ detector <-+
+                                                                                                 |   ^ VREF 0.30 V
+                                                                                                DET
+                                                                                                 v
+                                                      PGOOD <-- pgood_ctrl (4 MHz) <-- TRIP -- ls_det
 
 When EN rises with the output at 0 V, the detector cannot yet run and calls
 for pumping, so the ring runs at once and the doubler charges the output
@@ -167,6 +170,11 @@ Recommended operating conditions
      - 0.75
      - 0.9
      - V
+   * - VIN, cold start by the starter (0 to 1 uA)
+     - 0.50
+     -
+     - 0.65
+     - V
    * - VCTL
      - 1.08
      - 1.2
@@ -211,7 +219,11 @@ Electrical characteristics
 
 Every figure in this section was made by ``.ci/run`` on a clean clone of
 commit 89d5cd6 (the ``signoff run`` of ``signoff/hoswake.toml`` and
-``signoff/core.toml`` inside it). The three corners are:
+``signoff/core.toml`` inside it). The input monitor, the starter, the 48 um
+header and the discharge of VSW in power-down joined after that run. The
+README's results table and the section Cold start below 0.65 V give the run
+of commit a912eaf with them in place. The tables of this section were not
+redrawn from it, apart from the power-down current under Unmet rows. The three corners are:
 
 .. list-table::
    :header-rows: 1
@@ -435,6 +447,95 @@ taken from VIN, with VCTL excluded, averaged over 3 to 13 us of each
 regulation run by ``benches/efficiency.py``. At 0.9 V a window holds only
 seven to nine bursts, so the charge left on the output capacitor at its ends
 moves the figure by several percent.
+
+Cold start below 0.65 V
+-----------------------
+
+Below the input monitor's trip (0.59 to 0.61 V at VIN) the doubler cannot
+hold 1.00 V, and the output is taken over by the starter, a tripler whose
+switch gates are boosted to about twice VIN. The monitor runs from VSW and
+raises LOWIN, which stops the main ring and lets the starter run in bursts
+on STOP, as the doubler does above the trip. TRIP and PGOOD mean the same in
+both modes. When EN rises, LOWIN is held low for 1.3 to 4.1 us while the
+monitor's bias settles, so the doubler runs first. In power-down LOWIN is
+low and VSW is discharged.
+
+The figures below were made by the same CI run as the electrical
+characteristics, at VIN 0.50 V unless stated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - condition
+     - tt
+     - slow
+     - fast
+     - limit
+   * - input range of the cold start
+     - 0 to 1 uA, 0 to 85 C
+     - 0.50 V to the monitor's trip
+     -
+     -
+     -
+   * - wake time from EN, output from 0 V
+     - 1 uA, until the 1 us mean is within 3 % and PGOOD is high
+     - 7.44 us
+     - 19.4 us
+     - 4.94 us
+     - 60 us
+   * - mean output
+     - 0 and 1 uA, from a charged output
+     - 1.00 to 1.01 V
+     - 0.998 to 1.00 V
+     - 1.00 V
+     - 0.95 to 1.05 V
+   * - ripple
+     - 0 and 1 uA
+     - 35.7 mV
+     - 22.7 mV
+     - 43.4 mV
+     - 100 mV
+   * - PGOOD drops in regulation
+     - 0 and 1 uA, four controller clock phases
+     - 0
+     - 0
+     - 0
+     - 0
+   * - efficiency
+     - 1 uA
+     - 21.8 %
+     - 23.9 %
+     - 11.2 %
+     - not bound
+   * - lowest output through the handover
+     - 0.68 to 0.50 V and back, 1 uA
+     -
+     - 0.980 V
+     -
+     - 0.95 V
+   * - starter current into 0.99 V held
+     -
+     - 25.3 uA
+     - 8.31 uA
+     - 38.6 uA
+     - 6.6 uA
+   * - monitor trips, rising and falling
+     -
+     - 0.608, 0.592 V
+     - 0.607, 0.593 V
+     - 0.609, 0.592 V
+     - 0.57 to 0.63 V
+
+The monitor's trips and the handover are judged on slow ramps. With the
+input ramped at 15 mV/us the monitor's comparator lags by about 3 us at
+slow, so in the handover deck the output passed to the starter at
+0.564 V and back to the doubler at 0.662 V. The starter's stress at such a
+late handover above 0.63 V was not measured.
+
+Below 0.50 V the starter's current falls further. ``make cold-sweep`` runs
+the regulation at 0.45 V and the handover with the input stepped, outside
+CI. Its results are in the design notes when it has been run.
 
 Typical curves
 --------------
@@ -872,9 +973,12 @@ section on power-good timing gives.
 Unmet rows and open items
 -------------------------
 
-One row of the project's own misses its limit and stays listed in
-``signoff/pending``, which CI prints. The gate-oxide row (vox) was met by
-the fourth attempt that the design notes record.
+Two rows miss their limits and stay listed in ``signoff/pending``, which CI
+prints: the binding power-down row since the starter joined the macro, and
+one row of the project's own. The planted fault on the header's gate is
+listed with them, because the row that catches it fails without it too. The
+gate-oxide row (vox) was met by the fourth attempt that the design notes
+record.
 
 .. list-table::
    :header-rows: 1
@@ -883,6 +987,10 @@ the fourth attempt that the design notes record.
      - limit
      - best figure
      - where
+   * - pd_current, input current in power-down, output unloaded
+     - at most 250 nA
+     - 672 nA at fast (127 nA before the starter)
+     - powerdown bench, 0.9 V, 85 C
    * - peak_model, the model's peak after an enable against the circuit's
      - at most 25 mV
      - 15.8 mV at fast; 31.4 mV at tt and 46.9 mV at slow
@@ -898,7 +1006,8 @@ These figures hold no row:
 - The detector draws 2.14 uA from VOUT at fast, over the 2 uA of the
   architecture's budget. Its bias follows the rhigh resistance and the PMOS
   threshold, and is sized for the loop delay at slow.
-- The power-down input current at fast is 127 nA, met against 250 nA. Most
-  of it charges the empty output through the start-up clamps.
+- In power-down the starter's booster tops rest at VIN, so VIN charges the
+  empty output through the starter's second stage (0.56 V at 20 us). That is
+  most of the power-down current above.
 - Efficiency is under 25 % below about 2 uA of load at tt (see the curves).
   The stretch row holds only 0.65 V and 5 uA.

@@ -1287,7 +1287,7 @@ Design failures of the cold start
 Starter in power-down
 ~~~~~~~~~~~~~~~~~~~~~
 
-With the starter in place the powerdown bench at fast gives @PD@ nA from VIN
+With the starter in place the powerdown bench at fast gives 672 nA from VIN
 against 250 nA (127 nA before). In power-down the booster's tops rest at VIN,
 so the charge switches of both stages are on, the second stage's tops sit at
 about 0.77 V, and the start-up clamps charge the empty output: in
@@ -1337,12 +1337,26 @@ output at 0.5, 0.8 and 0.99 V and stops and restarts once. The largest gate
 voltage against source, drain or bulk and the largest junction forward bias,
 over every starter device:
 
-@STRESS@
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - starter_vox, worst of 0.50 and 0.63 V
+     - 1.22 V
+     - 1.26 V
+     - 1.21 V
+   * - starter_fwd_bias, worst of 0.50 and 0.63 V
+     - 0.275 V
+     - 0.300 V (0.2996)
+     - 0.246 V
 
 At 0.63 V the tops of the second stage reach about 1.9 V, the highest node of
 the macro. The handover deck shows where the starter actually runs: at slow,
 with the input ramped at 15 mV/us, the monitor gave the output to the starter
-at @VTS@ V on the way down and back to the doubler at @VTD@ V on the way up,
+at 0.564 V on the way down and back to the doubler at 0.662 V on the way up,
 because its comparator takes about 3 us at slow. The starter's stress above
 0.63 V during that late handover was not measured.
 
@@ -1359,6 +1373,27 @@ The cold-start decks, and the wakeup deck's cold start and its 0.9 V start,
 run with a 2 ns step limit in place of 0.5 ns. At tt and 0.50 V the cold wake
 gave 8.1897 us against 8.1899 us, and cold regulation at 1 uA the same ripple
 (31.09 mV), in a third of the time.
+
+Crossings and sweeps of the cold start
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first cut of each block ran once at the crossings, from a scratch runner
+outside signoff with the schematic's own decks. The monitor's trips stayed
+within 0.591 to 0.609 V at ss_cold_bcs, ff_wcs, slow_hot and fast_cold, with
+14.0 to 17.3 mV of hysteresis, and LOWIN stayed under 13.2 mV through a start
+at 0.9 V. A DC run of the comparator and divider over 80 mismatch seeds at
+each of tt, slow and fast gave a sigma of about 5 mV at VIN, so the mean
+plus and minus three sigma stays within 0.577 to 0.624 V. The starter's first
+cut (3 pF capacitors, 32 um header) gave 5.0 uA at ss_cold_bcs and 0.50 V,
+14.3 uA at slow_hot, and at 0.63 V 104 and 111 uA at fast_cold and ff_wcs,
+with vox at most 1.23 V and forward bias at most 0.28 V. The present starter
+was not run at the crossings.
+
+``make cold-sweep`` was started once beside a CI run, at nice 19. None of
+the six regulation runs at 0.45 V (tt, slow and fast, no load and 1 uA)
+finished within signoff's 20 minutes, so they gave no figure, and the handover
+sweep (six corners, 12 us and 0.5 us ramps) was stopped before it finished to
+free the machine. Neither has a result yet.
 
 Layout of the core
 ------------------
@@ -1927,7 +1962,7 @@ Each fault is a patch under ``tests/faults/`` that signoff applies to a copy.
      - the input monitor's pair with the divider tap and the reference on
        swapped gates
      - the vinmon_start_low row at every corner: LOWIN rises to VSW once the
-       start hold ends at 0.9 V (@FAULTV@)
+       start hold ends at 0.9 V (LOWIN rose to 0.90 V at tt in a run of the monitor deck on a patched copy; in CI the fault run ends with no value for the hold and trips, which signoff counts as caught)
 
 The ring slip also moves the model. One run of the model bench at tt on a
 patched copy of the tree, outside CI
@@ -2156,3 +2191,15 @@ The margin to 130 CPU-minutes is small. The model bench repeats the pump,
 enable and wake-up runs of their own benches, because no bench takes
 another's results, and its two pump runs at 0.9 V are the largest single
 item.
+
+With the cold start in place the clean-clone CI run that the README names
+took 223.7 CPU-minutes, against 160. The budget is not met. The new benches
+add about 60 to 70, estimated from run times CPU-minutes (cold regulation in six runs, the cold wake in
+three, the handover, the starter deck in six runs, the 0.9 V start of the
+wakeup deck in three, the monitor, the rest leakage and the monitor's
+fault), and the benches that ramp or start the macro got slower, because
+the starter now runs wherever the input passes below the monitor's trip (the
+modes deck's ramp from 0 V) and its ring switches at 5 to 49 MHz beside the
+main one. The cold-start decks run with a 2 ns step limit. The same limit on
+the wakeup deck's 0.9 V start stopped with a too small timestep at tt, so
+that start runs at 0.5 ns.

@@ -4,8 +4,9 @@ Hoswake design review
 The plan was reviewed against the specification before design work began,
 a second reading of the plan found two more cases, a review of the first
 transistor-level cut found five more, a review of the drawn core found
-three, and a review of the finished specification found five. One more row
-(V1) comes from reading the regulation figures. Each finding is listed with its failing
+three, a review of the finished specification found five, and a review of
+the cold-start plan found five more (C1 to C5). One more row (V1) comes from
+reading the regulation figures. Each finding is listed with its failing
 case, the fix in this design, the bench or run that shows it and the figure
 that run gives today. Figures come from the CI run named in the README, with
 the core extracted, unless the table says otherwise.
@@ -291,3 +292,76 @@ the plan allows 2.5 pF), and
 ``signoff sim crossings/hoswake.toml pump --corner ss_cold_bcs`` with the
 core extracted gave 13.3 uA. The detector's 2.14 uA at fast, over the
 plan's 2 uA, is left as it is, for the reason that the design notes give.
+
+Review of the cold-start plan
+-----------------------------
+
+The plan's section on a cold start below 0.65 V was reviewed before design
+work on it began. Each finding came with its failing case, and the plan was
+changed for each. Figures come from the CI run that the README names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 27 18 20
+
+   * - #
+     - failing case
+     - severity
+     - fix in this design
+     - shown by
+     - figure today
+   * - C1
+     - EN rises with VOUT at 0 V and VIN at 0.9 V. A monitor supplied from
+       VOUT cannot drive the starter's stop high, so the starter runs and its
+       second stage heads for 2.7 V over an empty output.
+     - serious
+     - The monitor runs from VSW. LOWIN is active high and held low through
+       the monitor's start by WAIT, so its unpowered state keeps the starter
+       off. VSW is discharged in power-down, so the monitor cannot call the
+       starter on a decaying rail.
+     - vinmon bench, row vinmon_start_low (start at 0.9 V and the power-down
+       after it); wakeup bench at 0.65 and 0.9 V, rows starter_idle and
+       starter_idle_high
+     - LOWIN at most 12 mV through the start and power-down at 0.9 V; starter_idle 0.836 to 1.01 V at 0.65 V and 0.866 to 1.06 V at 0.9 V, met
+   * - C2
+     - Start at ss, 0 C, 0.50 V and 1 uA. The doubler's transfer PMOS has
+       88 mV of drive and gives about 2 uA, short of the 3.6 uA drawn once
+       the detector and a VOUT-supplied monitor release near 0.7 V, so VOUT
+       stalls.
+     - serious
+     - The monitor decides from VSW within microseconds (hold 1.3 to 4.1 us
+       at 0.50 V), so the starter and not the doubler lifts the output
+       from 0 V.
+     - wakeup deck at 0.50 V and 1 uA, row cold_wake_us
+     - cold wake 7.44, 19.4 and 4.94 us at tt, slow and fast, met
+   * - C3
+     - Regulation by the starter at slow and 0.50 V. 4 uA less 3.6 uA of load,
+       detector and monitor leaves 0.4 uA, a burst lasts 2.5 to 3.8 us and
+       PGOOD drops in each. With a gate swing of VIN even 4 uA is out of
+       reach.
+     - serious
+     - The starter gives at least 6.6 uA at 0.99 V held at slow (booster on
+       the charge switches, transfer gates from 0 V to twice VIN, 4.1 pF
+       flying capacitors, 48 um header).
+     - starter bench, row starter_iout; cold_regulation bench, rows
+       cold_pgood_drops, cold_vout_mean_v and cold_ripple_mv
+     - starter 8.31 uA at slow, 0.50 V; no PGOOD drop, mean 0.998 to 1.01 V, ripple at most 43.4 mV, met
+   * - C4
+     - EN rises on a charged output. With one detector output, the monitor
+       and the level shifter cannot see a hold that stops the ring with TRIP
+       low.
+     - serious
+     - The detector has STOP and DET, and both rings take STOP.
+     - enable bench, row vout_peak_enable; detector_start bench, row
+       det_false_high
+     - vout_peak_enable and det_false_high met (README)
+   * - C5
+     - The cold wake at three corners with the controller in d_cosim, beside
+       237 CPU-minutes, is far past 120 minutes on 2 cores.
+     - serious
+     - A CPU budget per stage (130, 160 and 180 CPU-minutes), a starter
+       strong enough that the slow cold wake ends in tens of microseconds,
+       2 ns step limits on the cold-start decks, and the long sweeps as make
+       targets (``make cold-sweep``).
+     - the CI run that the README names
+     - 223.7 CPU-minutes against 160, not met

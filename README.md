@@ -9,26 +9,32 @@ while the output sags. A power-good controller in the 1.2 V control domain
 watches the detector. The detector's two outputs, STOP for the ring and DET
 for the level shifter and so TRIP, differ only while its bias settles after
 an enable on a charged output, when the ring waits and TRIP stays low.
+Below 0.60 V an input monitor on the gated input rail stops the ring and
+hands the output to the starter, a tripler with boosted gates, so the macro
+also starts and regulates from a 0.50 V rail.
 
 ```
- VIN 0.65-0.9 V                                                              VOUT 1.00 V
-   |                                                                             |
- powergate --VSW--> ring_osc --CK,RUN,TAP--> nonoverlap --P1,P2--> taper x2 --PH1,PH2--> doubler --+-- outcap 100 pF
-   ^ EN, ENB          ^                                                                          |
-                      +--------------- STOP (high stops the ring) <----- detector <--------------+
-                                                                            |   ^ VREF 0.30 V
-                                                                           DET
-                                                                            v
-                                 PGOOD <-- pgood_ctrl (4 MHz) <-- TRIP -- ls_det
+ VIN 0.5-0.9 V                                                                         VOUT 1.00 V
+   |                                                                                       |
+ powergate --VSW--+--> ring_osc --CK,RUN,TAP--> nonoverlap --P1,P2--> taper x2 --PH1,PH2--> doubler --+-- outcap 100 pF
+   ^ EN, ENB      |      ^ STOP, LOWIN                                                                 |
+                  +--> vinmon --LOWIN (high below 0.60 V)--> ring_osc, starter                         |
+                  +--> starter, from VIN and VSW, runs on LOWIN and not STOP --------------------------+
+                                                                                                       |
+                         STOP (high stops both pumps) <------------------------------------ detector <-+
+                                                                                             |   ^ VREF 0.30 V
+                                                                                            DET
+                                                                                             v
+                                                  PGOOD <-- pgood_ctrl (4 MHz) <-- TRIP -- ls_det
 ```
 
 ## Results
 
-The figures were made by `.ci/run` on a clean clone of commit 89d5cd6, with
+The figures were made by `.ci/run` on a clean clone of commit a912eaf, with
 HOME empty and PATH reduced to the system directories (the `signoff run` of
 each configuration inside it, read from its `spec/values.csv`). It took
-17.6 minutes on 8 cores and 117.5 CPU-minutes (user 116.6, system 0.9),
-against a budget of 130. Corners are tt (0.75 V, 27 C), slow (ss, 0.65 V,
+30.0 minutes on 8 cores and 223.7 CPU-minutes (user 222.5, system 1.2),
+against a budget of 160 with the cold start, which it misses. Corners are tt (0.75 V, 27 C), slow (ss, 0.65 V,
 0 C, wcs passives) and fast (ff, 0.9 V, 85 C, bcs passives). Where a row
 runs at several input and load points, the worst figure of each corner is
 given, or the range for a row with two limits. The source column says
@@ -41,22 +47,22 @@ times its own slow and fast Liberty corners.
 
 | row | limit | tt | slow | fast | source | status |
 |---|---|---|---|---|---|---|
-| vout_mean (V) | 0.95 to 1.05 | 0.999 to 1.02 | 0.996 to 1.02 | 0.995 to 1.02 | extracted | met |
-| ripple (mV) | at most 100 | 84.4 | 85.2 | 97.4 | extracted | met |
-| wakeup (us) | at most 20 | 6.19 | 10.9 | 4.44 | extracted | met |
-| pd_current (nA) | at most 250 |  |  | 127 | extracted | met |
-| iq (uA) | at most 12 | 3.66 |  |  | extracted | met |
-| efficiency (%), stretch | at least 25 | 42.2 |  |  | extracted | met |
-| droop (mV), stretch | at most 50 | 34.8 | 21.3 | 48.8 | extracted | met |
-| function_tt (V) | 0.95 to 1.05 | 0.999 |  |  | extracted | met |
-| function (V) | 0.95 to 1.05 | 0.999 | 0.998 | 0.994 | extracted | met |
+| vout_mean (V) | 0.95 to 1.05 | 1.000 to 1.02 | 0.997 to 1.02 | 0.996 to 1.02 | extracted | met |
+| ripple (mV) | at most 100 | 85.3 | 86.3 | 98.2 | extracted | met |
+| wakeup (us) | at most 20 | 5.94 | 10.4 | 4.44 | extracted | met |
+| pd_current (nA) | at most 250 | | | 672 | extracted | missed, pending |
+| iq (uA) | at most 12 | 3.66 | | | extracted | met |
+| efficiency (%), stretch | at least 25 | 42.1 | | | extracted | met |
+| droop (mV), stretch | at most 50 | 35.8 | 21.5 | 48.9 | extracted | met |
+| function_tt (V) | 0.95 to 1.05 | 1.00 | | | extracted | met |
+| function (V) | 0.95 to 1.05 | 1.00 | 0.999 | 0.994 | extracted | met |
 | startup (V) | at least 0.95 | 1.00 | 1.00 | 1.00 | extracted | met |
-| model_agreement (%) | at most 10 | 4.09 | 9.11 | 0.08 | model, extracted | met |
-| logic_bench (failures) | at most 0 | 0 |  |  | RTL with the model | met |
-| logic_reset (unknown outputs) | at most 0 | 0 |  |  | RTL | met |
-| flow_setup_slack (ns) | at least 0 | 4.63 |  |  | routed, slow and fast Liberty | met |
-| flow_hold_slack (ns) | at least 0 | 0.099 |  |  | routed, slow and fast Liberty | met |
-| flow_violations | at most 0 | 0 |  |  | routed | met |
+| model_agreement (%) | at most 10 | 0.053 | 9.55 | 0.075 | model, extracted | met |
+| logic_bench (failures) | at most 0 | 0 | | | RTL with the model | met |
+| logic_reset (unknown outputs) | at most 0 | 0 | | | RTL | met |
+| flow_setup_slack (ns) | at least 0 | 4.63 | | | routed, slow and fast Liberty | met |
+| flow_hold_slack (ns) | at least 0 | 0.099 | | | routed, slow and fast Liberty | met |
+| flow_violations | at most 0 | 0 | | | routed | met |
 
 The project adds rows of its own for the block budgets of the architecture,
 the mode changes, the detector's start, an enable on a charged output and
@@ -64,24 +70,52 @@ the model's pump and peak.
 
 | row | limit | tt | slow | fast | source | status |
 |---|---|---|---|---|---|---|
-| pump_iout (uA) | at least 12 |  | 14.3 |  | extracted | met |
+| pump_iout (uA) | at least 12 | | 14.9 | | extracted | met |
 | det_false_high (ns) | at most 0 | 0 | 0 | 0 | extracted | met |
-| vout_peak_enable (V) | at most 1.10 | 1.062 | 1.043 | 1.076 | extracted | met |
-| pump_model (%) | at most 10 | 4.82 | 2.48 | 7.35 | model, extracted | met |
-| peak_model (mV) | at most 25 | 31.4 | 46.9 | 15.8 | model, extracted | missed at tt and slow, pending |
-| fwd_bias (V) | at most 0.3 | 0.245 | 0.253 | 0.250 | extracted | met |
-| vox (V) | at most 1.32 | 1.24 | 1.23 | 1.26 | extracted | met |
-| ring_frequency (MHz) | at least 25 |  | 29.9 |  | schematic | met |
-| dead_time (%) | at most 5 | 1.44 | 3.31 | 0.753 | schematic | met |
-| vsw_droop (mV) | at most 30 | 10.8 | 1.68 | 22.6 | extracted | met |
+| vout_peak_enable (V) | at most 1.10 | 1.07 | 1.05 | 1.08 | extracted | met |
+| pump_model (%) | at most 10 | 4.96 | 2.48 | 7.39 | model, extracted | met |
+| peak_model (mV) | at most 25 | 27.8 | 35.8 | 11.9 | model, extracted | missed at tt and slow, pending |
+| fwd_bias (V) | at most 0.3 | 0.246 | 0.250 | 0.251 | extracted | met |
+| vox (V) | at most 1.32 | 1.24 | 1.22 | 1.26 | extracted | met |
+| ring_frequency (MHz) | at least 25 | | 29.9 | | schematic | met |
+| dead_time (%) | at most 5 | 1.44 | 3.31 | 0.755 | schematic | met |
+| vsw_droop (mV) | at most 30 | 10.5 | 1.75 | 21.1 | extracted | met |
 | stop_phase (%) | at least 90 | 95.4 | 90.3 | 98.2 | schematic | met |
-| dead_positive (ns) | at least 0 | 0.257 | 1.11 | 0.092 | schematic | met |
+| dead_positive (ns) | at least 0 | 0.256 | 1.11 | 0.093 | schematic | met |
 | pgood_hold (drops) | at most 0 | 0 | 0 | 0 | extracted | met |
 | ring_rest (V) | at most 0.05 | 3.5e-07 | 4.9e-08 | 8.7e-06 | schematic | met |
-| plates_off (V) | at most 0.05 | 2.9e-08 | 2.6e-09 | 1.8e-06 | extracted | met |
-| modes_plates (V) | at most 0.05 | 1.2e-02 | 1.2e-02 | 1.2e-02 | extracted | met |
-| modes_rewake (us) | at most 20 | 2.05 | 3.58 | 1.64 | extracted | met |
-| modes_ramp (V) | 0.95 to 1.05 | 1.000 | 1.000 | 0.994 | extracted | met |
+| plates_off (V) | at most 0.05 | 2.3e-06 | 1.4e-07 | 1.0e-04 | extracted | met |
+| modes_plates (V) | at most 0.05 | 2.4e-04 | 1.8e-03 | 1.5e-04 | extracted | met |
+| modes_rewake (us) | at most 20 | 2.02 | 3.47 | 1.63 | extracted | met |
+| modes_ramp (V) | 0.95 to 1.05 | 1.03 | 1.00 | 1.01 | extracted | met |
+
+Rows of the cold start below the monitor's trip, with the input monitor
+and the starter on their schematics:
+
+| row | limit | tt | slow | fast | source | status |
+|---|---|---|---|---|---|---|
+| cold_wake_us (us) | at most 60 | 7.44 | 19.4 | 4.94 | extracted | met |
+| cold_vout_mean_v (V) | 0.95 to 1.05 | 1.00 to 1.01 | 0.998 to 1.00 | 1.00 to 1.00 | extracted | met |
+| cold_ripple_mv (mV) | at most 100 | 35.7 | 22.7 | 43.4 | extracted | met |
+| cold_pgood_drops | at most 0 | 0 | 0 | 0 | extracted | met |
+| handover_min_v (V) | at least 0.95 | | 0.980 | | extracted | met |
+| rest_leak (uA) | at most 0.5 | 6.3e-04 | 2.8e-05 | 0.036 | extracted | met |
+| starter_iout (uA) | at least 6.6 | 25.3 | 8.31 | 38.6 | schematic | met |
+| starter_vox (V) | at most 1.32 | 1.22 | 1.26 | 1.21 | schematic | met |
+| starter_fwd_bias (V) | at most 0.3 | 0.275 | 0.300 | 0.246 | schematic | met |
+| starter_idle (V) | at most 1.1 | 0.892 | 0.836 | 1.01 | extracted | met |
+| starter_idle_high (V) | at most 1.1 | 0.926 | 0.866 | 1.06 | extracted | met |
+| vinmon_trip_rise (V) | 0.57 to 0.63 | 0.608 | 0.607 | 0.609 | schematic | met |
+| vinmon_trip_fall (V) | 0.57 to 0.63 | 0.592 | 0.593 | 0.592 | schematic | met |
+| vinmon_hysteresis (mV) | 10 to 25 | 15.2 | 14.4 | 17.4 | schematic | met |
+| vinmon_start_low (V) | at most 0.1 | 0.010 | 0.012 | 8.1e-03 | schematic | met |
+| vinmon_current (uA) | at most 0.3 | 0.112 | 0.077 | 0.197 | schematic | met |
+
+The cold rows run at 0.50 V (cold_wake_us at 1 uA, the others at no load
+and 1 uA), handover_min_v at slow alone, starter_iout at 0.50 V,
+starter_vox and starter_fwd_bias at 0.50 and 0.63 V, and the monitor's rows
+on their own input ramps. The efficiency at 0.50 V and 1 uA is printed by
+the cold_regulation bench and bound by no row: 21.8 % at tt, 23.9 % at slow and 11.2 % at fast.
 
 The rows of the drawn core, from `signoff run signoff/core.toml`:
 
@@ -228,12 +262,14 @@ time, within CI's 120 minutes.
 `signoff` is the project's sign-off tool and must be installed to run the
 tests. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 In the CI run named above, `signoff/core.toml` gave SIGNOFF PASS and
-`signoff/hoswake.toml` SIGNOFF OPEN: the one item that fails, peak_model
-at tt and slow, is listed in `signoff/pending`, which CI prints after the
-verdicts. Every part of the specification is built. Four planted
-faults are caught: the divider tap (LVS of the core), the power gate's
-polarity (pd_current), a ring stage's length (ring_frequency) and the
-controller's low count (logic_bench).
+`signoff/hoswake.toml` SIGNOFF OPEN: the items that fail, pd_current at fast
+since the starter joined the macro, peak_model and the planted fault on the
+power gate's polarity (its row fails without it), are listed in
+`signoff/pending`, which CI prints after the verdicts. The list also names
+the model's starter and monitor, which are not built yet. Four planted
+faults are caught: the divider tap (LVS of the core), a ring stage's length
+(ring_frequency), the controller's low count (logic_bench) and the input
+monitor's swapped pair (vinmon_start_low).
 
 ## Documents
 

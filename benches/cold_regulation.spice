@@ -57,7 +57,7 @@ save vout vin xdut.lowin vsense#branch vctlsense#branch vloadsense#branch pgood0
 * the monitor's hold and the detector's start are over, and the output is
 * back at its trip, by 7 us at every corner, so the window opens at 8 us.
 * PGOOD first rises 5.2 to 8.6 us after EN, and its drops count from there.
-* a 2 ns step limit gives the 0.5 ns figures within 1 mV in a third of the time
+* a 2 ns step limit gave the ripple of a 0.5 ns run at tt and 1 uA in a third of the time
 tran 0.2n 12u 0 2n
 
 meas tran vout_mean_v avg v(vout) from=8u to=12u

@@ -993,7 +993,7 @@ record.
      - powerdown bench, 0.9 V, 85 C
    * - peak_model, the model's peak after an enable against the circuit's
      - at most 25 mV
-     - 15.8 mV at fast; 31.4 mV at tt and 46.9 mV at slow
+     - 11.9 mV at fast; 27.8 mV at tt and 35.8 mV at slow (run of a912eaf)
      - enable below the lockout, 0.9 V, no load (model bench)
 
 The pump at the ss, 0 C, 0.65 V crossing with bcs passives now meets its

@@ -1369,8 +1369,8 @@ that start charged (see the failure above), and ngspice's fallback, a
 transient operating point, does not hold the ``.ic`` of the output. At 1 V a
 node draws 1 pA through it, about 1 nA over the macro.
 
-The cold-start decks, and the wakeup deck's cold start and its 0.9 V start,
-run with a 2 ns step limit in place of 0.5 ns. At tt and 0.50 V the cold wake
+The cold-start decks and the wakeup deck's cold start run with a 2 ns step
+limit in place of 0.5 ns. At tt and 0.50 V the cold wake
 gave 8.1897 us against 8.1899 us, and cold regulation at 1 uA the same ripple
 (31.09 mV), in a third of the time.
 

@@ -63,7 +63,7 @@ rhold hold vout {10 + (1 - holding) * 1e12}
 
 .control
 set num_threads=1
-save vin vsw vout stop lowin vhold#branch vsense#branch vswpin#branch vinpin#branch xstarter.stopn xstarter.runn xstarter.r1 xstarter.run xstarter.vswlow xstarter.s0 xstarter.s14 xstarter.g1 xstarter.s1 xstarter.s2 xstarter.s3 xstarter.s4 xstarter.s5 xstarter.s6 xstarter.s7 xstarter.s8 xstarter.s9 xstarter.s10 xstarter.s11 xstarter.s12 xstarter.s13 xstarter.phasea xstarter.a1 xstarter.a2 xstarter.phaseb xstarter.b1 xstarter.b2 xstarter.ta1 xstarter.ta2 xstarter.plate1a xstarter.tb1 xstarter.tb2 xstarter.plate1b xstarter.boosta xstarter.boostb xstarter.gate1b xstarter.wellba xstarter.gate1a xstarter.wellbb xstarter.supplya xstarter.partnera xstarter.supplyb xstarter.partnerb xstarter.nga xstarter.wellga xstarter.ngb xstarter.wellgb xstarter.top1a xstarter.top1b xstarter.mid xstarter.well1a xstarter.well1b xstarter.plate2a xstarter.plate2b xstarter.top2a xstarter.top2b xstarter.well2a xstarter.well2b
+save vin vsw vout stop lowin vhold#branch vsense#branch vswpin#branch vinpin#branch xstarter.stopn xstarter.runn xstarter.r1 xstarter.run xstarter.vswlow xstarter.s0 xstarter.s14 xstarter.g1 xstarter.s1 xstarter.s2 xstarter.s3 xstarter.s4 xstarter.s5 xstarter.s6 xstarter.s7 xstarter.s8 xstarter.s9 xstarter.s10 xstarter.s11 xstarter.s12 xstarter.s13 xstarter.phasea xstarter.a1 xstarter.a2 xstarter.phaseb xstarter.b1 xstarter.b2 xstarter.ta1 xstarter.ta2 xstarter.plate1a xstarter.tb1 xstarter.tb2 xstarter.plate1b xstarter.boosta xstarter.boostb xstarter.bsa xstarter.bsb xstarter.gate1b xstarter.wellba xstarter.gate1a xstarter.wellbb xstarter.supplya xstarter.partnera xstarter.supplyb xstarter.partnerb xstarter.nga xstarter.wellga xstarter.ngb xstarter.wellgb xstarter.top1a xstarter.top1b xstarter.mid xstarter.well1a xstarter.well1b xstarter.plate2a xstarter.plate2b xstarter.top2a xstarter.top2b xstarter.well2a xstarter.well2b
 
 * figures kept across passes in the constant plot
 setplot const
@@ -135,6 +135,8 @@ while pass lt 2
     let plate1b = v(xstarter.plate1b)
     let boosta = v(xstarter.boosta)
     let boostb = v(xstarter.boostb)
+    let bsa = v(xstarter.bsa)
+    let bsb = v(xstarter.bsb)
     let gate1b = v(xstarter.gate1b)
     let wellba = v(xstarter.wellba)
     let gate1a = v(xstarter.gate1a)
@@ -263,20 +265,27 @@ while pass lt 2
     let peak = max(peak, vecmax(abs(plate1a - vswlow) - outside))
     let peak = max(peak, vecmax(abs(vss - vswlow) - outside))
     let peak = max(peak, vecmax(abs(plate1b - vswlow) - outside))
+    let peak = max(peak, vecmax(abs(boosta - vswlow) - outside))
+    let peak = max(peak, vecmax(abs(boostb - vswlow) - outside))
     let peak = max(peak, vecmax(abs(boosta - boostb) - outside))
-    let peak = max(peak, vecmax(abs(boostb - vin) - outside))
+    let peak = max(peak, vecmax(abs(boostb - bsa) - outside))
     let peak = max(peak, vecmax(abs(boostb - vss) - outside))
-    let peak = max(peak, vecmax(abs(boosta - vin) - outside))
+    let peak = max(peak, vecmax(abs(boosta - bsb) - outside))
     let peak = max(peak, vecmax(abs(boosta - vss) - outside))
     let peak = max(peak, vecmax(abs(boosta - gate1b) - outside))
-    let peak = max(peak, vecmax(abs(gate1b - vin) - outside))
+    let peak = max(peak, vecmax(abs(bsa - gate1b) - outside))
     let peak = max(peak, vecmax(abs(gate1b - wellba) - outside))
     let peak = max(peak, vecmax(abs(boostb - gate1a) - outside))
-    let peak = max(peak, vecmax(abs(gate1a - vin) - outside))
+    let peak = max(peak, vecmax(abs(bsb - gate1a) - outside))
     let peak = max(peak, vecmax(abs(gate1a - wellbb) - outside))
+    let peak = max(peak, vecmax(abs(bsa - vswlow) - outside))
+    let peak = max(peak, vecmax(abs(vin - vswlow) - outside))
+    let peak = max(peak, vecmax(abs(bsb - vswlow) - outside))
     let peak = max(peak, vecmax(abs(vin - wellba) - outside))
+    let peak = max(peak, vecmax(abs(boosta - vin) - outside))
     let peak = max(peak, vecmax(abs(boosta - wellba) - outside))
     let peak = max(peak, vecmax(abs(vin - wellbb) - outside))
+    let peak = max(peak, vecmax(abs(boostb - vin) - outside))
     let peak = max(peak, vecmax(abs(boostb - wellbb) - outside))
     let peak = max(peak, vecmax(abs(partnera - supplya) - outside))
     let peak = max(peak, vecmax(abs(partnera - vin) - outside))
@@ -402,13 +411,19 @@ while pass lt 2
     let bias = max(bias, vecmax(vss - plate1b - outside))
     let bias = max(bias, vecmax(plate1b - vsw - outside))
     let bias = max(bias, vecmax(vss - boosta - outside))
-    let bias = max(bias, vecmax(vss - vin - outside))
     let bias = max(bias, vecmax(vss - boostb - outside))
+    let bias = max(bias, vecmax(vss - bsa - outside))
+    let bias = max(bias, vecmax(vss - bsb - outside))
     let bias = max(bias, vecmax(boosta - wellba - outside))
-    let bias = max(bias, vecmax(vin - wellba - outside))
+    let bias = max(bias, vecmax(bsa - wellba - outside))
     let bias = max(bias, vecmax(boostb - wellbb - outside))
+    let bias = max(bias, vecmax(bsb - wellbb - outside))
+    let bias = max(bias, vecmax(bsa - vin - outside))
+    let bias = max(bias, vecmax(bsb - vin - outside))
+    let bias = max(bias, vecmax(vin - wellba - outside))
     let bias = max(bias, vecmax(vin - wellbb - outside))
     let bias = max(bias, vecmax(vss - supplya - outside))
+    let bias = max(bias, vecmax(vss - vin - outside))
     let bias = max(bias, vecmax(vss - partnera - outside))
     let bias = max(bias, vecmax(vss - supplyb - outside))
     let bias = max(bias, vecmax(vss - partnerb - outside))

@@ -1287,23 +1287,21 @@ Design failures of the cold start
 Starter in power-down
 ~~~~~~~~~~~~~~~~~~~~~
 
-With the starter in place the powerdown bench at fast gives 672 nA from VIN
-against 250 nA (127 nA before). In power-down the booster's tops rest at VIN,
-so the charge switches of both stages are on, the second stage's tops sit at
-about 0.77 V, and the start-up clamps charge the empty output: in
+With the starter first in place the powerdown bench at fast gave 672 nA from
+VIN against 250 nA (127 nA before the starter). The booster's tops rested at
+VIN, so the charge switches of both stages were on, the second stage's tops
+sat at about 0.77 V, and the start-up clamps charged the empty output: in
 ``signoff sim signoff/hoswake.toml powerdown --corner fast`` the output had
-reached 0.56 V at 20 us, where it reached 28 mV before. At slow the figure is
-192 nA and at tt 485 nA (the same command at those corners). The row stays on
-the pending list. These attempts were simulated with
-``signoff sim signoff/hoswake.toml powerdown --corner fast`` and the starter
-deck on copies of the tree:
+reached 0.56 V at 20 us, where it reached 28 mV before. At slow the figure was
+192 nA and at tt 485 nA. These attempts were simulated with the same command
+at fast and the starter deck, on copies of the tree:
 
 .. list-table::
    :header-rows: 1
 
    * - attempt
      - power-down current at fast
-     - why it was not kept
+     - outcome
    * - booster tops held low by NMOS on the VSW-low detector
      - 554 nA, output no longer charged (33 mV at 20 us)
      - The booster's PMOS, whose gate then rests near 0 V at slow, carried
@@ -1320,13 +1318,41 @@ deck on copies of the tree:
    * - start-up clamps of the second stage at L = 1 um
      - 793 nA
      - higher, and forward bias 0.305 V at slow
+   * - tops held low, and the booster's PMOS fed through a PMOS on VSWLOW
+     - 383 nA (0.3 nA at slow, 8.2 nA at tt)
+     - The booster's NMOS, 6 um at L = 0.5 um from VIN into the held-down
+       tops, leaked 97 nA each at fast (0 V sources in series with each VIN
+       device of a copy of the deck).
+   * - as above, the booster's NMOS fed from the same cut supplies
+     - 191 nA
+     - kept, with the well selection below
 
-Moving the second stage's charge switches to VSW empties its tops in
-power-down, but cost a third of the current at slow (5.4 uA), and the
-powerdown runs on the schematic core then took about 1 ns steps and did not
-finish. The path that remains is the second stage's tops held at VIN less a
-threshold by the booster; a gate drive for the booster's PMOS that is high in
-power-down at every corner would close it.
+Kept: the tops are held low by 0.5 um NMOS on VSWLOW, and each side of the
+booster, its NMOS and PMOS, draws from VIN through an 8 um PMOS whose gate is
+VSWLOW (BSA, BSB), so it is cut while VSW is off. In power-down at fast the
+starter then draws 0.07 uA, mostly the transfer-gate latches and the second
+stage's charge switches into their floating tops, and the macro 192 nA.
+
+With the tops held low the booster's wells (WELLBA, WELLBB) are charged from
+VIN alone at power-up, and in the starter deck, whose VIN rises in about
+2 ns, VIN ran 0.35 V over them at slow and 0.50 V. Two fixes were tried:
+
+* a 3 x 3 um cap_cmim from VIN to each well: 0.28 V at 0.50 V, but 0.31 V at
+  0.63 V, slow and fast, where the well then lagged the rising top, and at
+  2 x 2 um with wider well switches 0.29 V. With these capacitors the
+  regulation deck at tt, 0.9 V and 5 uA, the enable deck at slow and the cold
+  regulation deck at fast, 1 uA, stopped with a time step too small (node
+  vin_r); none did without them.
+* the well switch from VIN 2 um wide, the one from the top 1 um (kept):
+  0.280 V at slow, 0.50 V and 0.288 V at slow, 0.63 V, where the starter deck
+  gave 0.2996 V before.
+
+A regulation deck run with ``.options reltol=1e-3`` in place of the sign-off's
+1e-4 took about 40 % less time and its figures moved by at most 1.0 mV of
+ripple at fast, 0.9 V and no load, but at 0.9 V and 5 uA it stopped with a
+time step too small at every corner (with the well capacitors above), and at
+tt with the starter before this change too. The sign-off keeps reltol 1e-4,
+as the kit notes advise for the kit's MOS models.
 
 Stress over the starter's range
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

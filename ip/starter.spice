@@ -85,6 +85,10 @@ XNTB3 PLATE1B TB2 VSS VSS sg13_lv_nmos w=16u l=0.3u ng=4
 XPTB3 PLATE1B TB2 VSW VSW sg13_lv_pmos w=96u l=0.2u ng=24
 XNLA PLATE1A VSWLOW VSS VSS sg13_lv_nmos w=1u l=0.3u
 XNLB PLATE1B VSWLOW VSS VSS sg13_lv_nmos w=1u l=0.3u
+* booster tops low while VSW is off. at VIN they held the charge switches on,
+* and in power-down VIN charged an empty output through the second stage
+XNKA BOOSTA VSWLOW VSS VSS sg13_lv_nmos w=0.5u l=0.3u
+XNKB BOOSTB VSWLOW VSS VSS sg13_lv_nmos w=0.5u l=0.3u
 
 * gate booster, a small doubler on the first stage plates
 * its tops swing from VIN to twice VIN and drive the charge switches of both stages
@@ -92,17 +96,22 @@ XCBA BOOSTA PLATE1A cap_cmim w=22u l=22u
 XCBB BOOSTB PLATE1B cap_cmim w=22u l=22u
 CPBA PLATE1A VSS 6.3f
 CPBB PLATE1B VSS 6.3f
-XNBA BOOSTA BOOSTB VIN VSS sg13_lv_nmos w=6u l=0.5u
-XNBB BOOSTB BOOSTA VIN VSS sg13_lv_nmos w=6u l=0.5u
+XNBA BOOSTA BOOSTB BSA VSS sg13_lv_nmos w=6u l=0.5u
+XNBB BOOSTB BOOSTA BSB VSS sg13_lv_nmos w=6u l=0.5u
 * the n-devices alone leave the tops a threshold short of VIN at ss,
 * the p-devices finish the charge in the opposite phase
-XPBA BOOSTA GATE1B VIN WELLBA sg13_lv_pmos w=4u l=0.2u
-XPBB BOOSTB GATE1A VIN WELLBB sg13_lv_pmos w=4u l=0.2u
-* well selection, higher of VIN and the top
-XWBA1 WELLBA VIN BOOSTA WELLBA sg13_lv_pmos w=0.5u l=0.2u
-XWBA2 WELLBA BOOSTA VIN WELLBA sg13_lv_pmos w=0.5u l=0.2u
-XWBB1 WELLBB VIN BOOSTB WELLBB sg13_lv_pmos w=0.5u l=0.2u
-XWBB2 WELLBB BOOSTB VIN WELLBB sg13_lv_pmos w=0.5u l=0.2u
+XPBA BOOSTA GATE1B BSA WELLBA sg13_lv_pmos w=4u l=0.2u
+XPBB BOOSTB GATE1A BSB WELLBB sg13_lv_pmos w=4u l=0.2u
+* booster supplies, cut while VSW is off. there the p-device gates rest a
+* threshold under VIN, and the n-devices leak 0.1 uA each at fast
+XPKA BSA VSWLOW VIN VIN sg13_lv_pmos w=8u l=0.2u ng=2
+XPKB BSB VSWLOW VIN VIN sg13_lv_pmos w=8u l=0.2u ng=2
+* well selection, higher of VIN and the top. the tops rest low while VSW
+* is off, so VIN alone lifts the wells at power-up
+XWBA1 WELLBA VIN BOOSTA WELLBA sg13_lv_pmos w=1u l=0.2u
+XWBA2 WELLBA BOOSTA VIN WELLBA sg13_lv_pmos w=2u l=0.2u
+XWBB1 WELLBB VIN BOOSTB WELLBB sg13_lv_pmos w=1u l=0.2u
+XWBB2 WELLBB BOOSTB VIN WELLBB sg13_lv_pmos w=2u l=0.2u
 
 * transfer gate supplies, twice VIN whenever their phase is idle
 * driven from the first taper stages, which have no dead time between them

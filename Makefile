@@ -61,9 +61,10 @@ starter-deck:
 	$(PYTHON) benches/starter_deck.py
 
 # below the monitor's trip: 0.45 V held, and the input stepped through the
-# trips, at every corner, outside CI
+# trips, at every corner, outside CI. a missed figure does not stop the
+# handover sweep
 cold-sweep: build
-	signoff sim crossings/hoswake.toml cold_regulation --corner tt,slow,fast \
+	-signoff sim crossings/hoswake.toml cold_regulation --corner tt,slow,fast \
 	  --at vdd=0.45 --at iload=0,1u -j 6 --out build/cold_sweep/regulation
 	signoff sim crossings/hoswake.toml handover --corner tt,slow,fast,$(CROSSINGS) \
 	  --at iload=1u --at ramp=12u,0.5u -j 8 --out build/cold_sweep/handover

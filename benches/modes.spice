@@ -81,7 +81,7 @@ reset
 
 * pause once the output nears its level, then average the microsecond that
 * ends 1.5 us later, and never before 11 us
-* 2 ns step limit, as the cold-start decks; ramp_vout_v moved 3.2 mV at most
+* 2 ns step limit, as the cold-start decks
 stop when v(vout) > 0.97
 tran 0.2n 20u 0 2n
 let ramp_end = 20u

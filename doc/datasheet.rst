@@ -218,12 +218,9 @@ Electrical characteristics
 --------------------------
 
 Every figure in this section was made by ``.ci/run`` on a clean clone of
-commit 89d5cd6 (the ``signoff run`` of ``signoff/hoswake.toml`` and
-``signoff/core.toml`` inside it). The input monitor, the starter, the 48 um
-header and the discharge of VSW in power-down joined after that run. The
-README's results table and the section Cold start below 0.65 V give the run
-of commit a912eaf with them in place. The tables of this section were not
-redrawn from it, apart from the power-down current under Unmet rows. The three corners are:
+commit ed867da (the ``signoff run`` of ``signoff/hoswake.toml`` and
+``signoff/core.toml`` inside it), with the input monitor and the starter in
+the macro. The three corners are:
 
 .. list-table::
    :header-rows: 1
@@ -273,16 +270,16 @@ estimated wire loads, "schematic" that the bench holds no drawn block.
      - source, bench
    * - output level, mean
      - VIN 0.65 and 0.9 V, load 0 and 5 uA, typ at 0.65 V and 5 uA
-     - 0.995
-     - 0.999
+     - 0.996
+     - 1.000
      - 1.024
      - V
      - extracted, regulation
    * - output ripple, peak to peak
      - as above
-     - 28.5
-     - 36.0
-     - 97.4
+     - 26.9
+     - 36.9
+     - 98.2
      - mV
      - extracted, regulation
    * - upper trip
@@ -308,30 +305,30 @@ estimated wire loads, "schematic" that the bench holds no drawn block.
      - extracted, detector (core)
    * - droop on a load step
      - 0 to 5 uA in 100 ns, corner's VIN
-     - 21.3
-     - 34.8
+     - 21.5
+     - 35.8
      - 48.8
      - mV
      - extracted, droop
    * - wake-up time
      - from EN with VOUT at 0 V, 0.65 V, 5 uA
      - 4.44
-     - 6.19
-     - 10.94
+     - 5.94
+     - 10.4
      - us
      - extracted, wakeup
    * - re-wake time
      - EN low within a burst, then high with VOUT drained, 0.65 V, 5 uA
-     - 1.64
-     - 2.05
-     - 3.58
+     - 1.63
+     - 2.02
+     - 3.48
      - us
      - extracted, modes
    * - peak after an enable on a charged output
      - 0.9 V, no load, EN low for 2 us at 5 uA or output at 0.55 V; typ
        after 2 us low
-     - 1.007
-     - 1.062
+     - 1.019
+     - 1.066
      - 1.076
      - V
      - extracted, enable
@@ -353,85 +350,85 @@ estimated wire loads, "schematic" that the bench holds no drawn block.
      - EN rising with VOUT held at 0.90 V, to STOP low
      - 582
      - 689
-     - 1027
+     - 1026
      - ns
      - extracted, detector_start
    * - detector start
      - EN rising with VOUT held at 1.05 V, to DET high
      - 697
      - 820
-     - 1209
+     - 1208
      - ns
      - extracted, detector_start
    * - input current, no load
      - regulating, VIN 0.65 and 0.9 V, typ at 0.75 V
-     - 1.68
-     - 3.66
-     - 7.29
+     - 1.81
+     - 3.64
+     - 7.98
      - uA
      - extracted, regulation
    * - input current, 5 uA load
      - regulating, VIN 0.65 and 0.9 V, typ at 0.65 V
-     - 14.5
-     - 18.2
-     - 24.2
+     - 14.8
+     - 18.3
+     - 23.7
      - uA
      - extracted, regulation
    * - VCTL current
      - regulating, VIN 0.65 and 0.9 V, load 0 and 5 uA, typ at 0.65 V and 5
        uA
      - 4
-     - 69
-     - 196
+     - 68
+     - 192
      - nA
      - extracted, regulation
    * - level shifter current from VCTL
      - DET settled high
-     - 0.008
+     - 0.013
      - 0.19
      - 37.8
      - nA
      - extracted, detector
    * - efficiency, 5 uA load
      - VIN 0.65 V
-     - 31.8
-     - 42.2
-     - 42.2
+     - 32.4
+     - 42.1
+     - 44.4
      - %
      - extracted, regulation
    * - efficiency, 5 uA load
      - VIN 0.9 V
-     - 31.6
-     - 38.2
-     - 39.4
+     - 30.2
+     - 37.5
+     - 38.7
      - %
      - extracted, regulation
    * - input current in power-down
      - EN low, output unloaded, corner's VIN
-     - 0.074
-     - 2.54
-     - 127
+     - 0.13
+     - 3.75
+     - 192
      - nA
      - extracted, powerdown
    * - VCTL current in power-down
      - as above
-     - 0.032
-     - 0.38
-     - 14.8
+     - 0.055
+     - 0.42
+     - 14.9
      - nA
      - extracted, powerdown
    * - detector current from VOUT
      - regulating, DET settled
-     - 0.85
+     - 0.850
      - 1.23
      - 2.14
      - uA
      - extracted, detector
    * - pump current into 0.99 V held
      - corner's VIN
-     - 14.3
-     - 61.5
-     - 143.5
+     - 14.9
+     - 63.1
+     - 145.8
      - uA
      - extracted, pump
    * - ring frequency
@@ -481,7 +478,7 @@ characteristics, at VIN 0.50 V unless stated.
    * - wake time from EN, output from 0 V
      - 1 uA, until the 1 us mean is within 3 % and PGOOD is high
      - 7.44 us
-     - 19.4 us
+     - 19.7 us
      - 4.94 us
      - 60 us
    * - mean output
@@ -492,9 +489,9 @@ characteristics, at VIN 0.50 V unless stated.
      - 0.95 to 1.05 V
    * - ripple
      - 0 and 1 uA
-     - 35.7 mV
-     - 22.7 mV
-     - 43.4 mV
+     - 35.5 mV
+     - 22.8 mV
+     - 43.2 mV
      - 100 mV
    * - PGOOD drops in regulation
      - 0 and 1 uA, four controller clock phases
@@ -505,7 +502,7 @@ characteristics, at VIN 0.50 V unless stated.
    * - efficiency
      - 1 uA
      - 21.8 %
-     - 23.9 %
+     - 25.2 %
      - 11.2 %
      - not bound
    * - lowest output through the handover
@@ -516,9 +513,9 @@ characteristics, at VIN 0.50 V unless stated.
      - 0.95 V
    * - starter current into 0.99 V held
      -
-     - 25.3 uA
-     - 8.31 uA
-     - 38.6 uA
+     - 25.1 uA
+     - 8.30 uA
+     - 38.3 uA
      - 6.6 uA
    * - monitor trips, rising and falling
      -
@@ -530,12 +527,20 @@ characteristics, at VIN 0.50 V unless stated.
 The monitor's trips and the handover are judged on slow ramps. With the
 input ramped at 15 mV/us the monitor's comparator lags by about 3 us at
 slow, so in the handover deck the output passed to the starter at
-0.564 V and back to the doubler at 0.662 V. The starter's stress at such a
-late handover above 0.63 V was not measured.
+0.564 V and back to the doubler at 0.662 V. At 0.67 V and slow the
+starter's largest gate voltage is 1.332 V, over the 1.32 V held at 0.50 and
+0.63 V, and its forward bias 0.300 V (starter deck, outside CI), so a slowly
+rising input stresses the starter for the monitor's lag; no row binds it
+there.
 
 Below 0.50 V the starter's current falls further. ``make cold-sweep`` runs
-the regulation at 0.45 V and the handover with the input stepped, outside
-CI. Its results are in the design notes when it has been run.
+the regulation at 0.45 V and the handover with faster input ramps, outside
+CI (design notes, Crossings and sweeps of the cold start). At 0.45 V the
+output held 0.992 to 0.997 V at tt and fast, but at slow it fell to 0.880 V
+at 1 uA with PGOOD low. With the input falling from 0.68 to 0.50 V in 0.5 us
+the output dipped to 0.916 V at tt before the starter took over, so the
+cold start's figures hold for input slews up to the handover deck's
+15 mV/us.
 
 Typical curves
 --------------
@@ -543,11 +548,12 @@ Typical curves
 ``make plots`` runs the benches and the model, keeps their data under
 ``build/plots/`` and draws these curves with ``doc/plots.py``, which stamps
 each picture as generated. The curves below were drawn on the tree of commit
-c015487, whose circuits and benches are those of the CI run named under
-Electrical characteristics (89d5cd6), with the core extracted and the other
-blocks on their schematics, outside CI; its model takes the typical
-parameters of that run as defaults. Their wake-up times and their regulation
-figures at 0.9 V and 5 uA equal that run's.
+c015487, whose circuits and benches are those of the CI run of 89d5cd6,
+before the input monitor and the starter joined the macro, with the core
+extracted and the other blocks on their schematics, outside CI; its model
+takes the typical parameters of that run as defaults. Their wake-up times
+and their regulation figures at 0.9 V and 5 uA equal that run's. They were
+not drawn again with the starter in place.
 
 .. image:: wakeup.png
    :alt: wake-up of VOUT and PGOOD at tt, slow and fast
@@ -814,9 +820,12 @@ comparator reports the output above its trip. Every parameter is given at 0.65 V
 (suffix ``_LO``) and 0.9 V (``_HI``) and is linear in VIN between them. The
 design notes (section Real-number model) give the fit of each parameter.
 
-The defaults are the typical corner. ``model/hoswake_params.svh`` holds the
-same set as the macro ``HOSWAKE_PARAMS``. For another corner, override the
-parameters from the table below.
+The defaults are the typical corner as the model bench fitted it in the CI
+run of 89d5cd6, before the starter joined the macro. The fit at tt in the run
+named under Electrical characteristics (table below) differs by at most
+3.8 % (T_SOFT_HI). ``model/hoswake_params.svh`` holds the same set as the
+macro ``HOSWAKE_PARAMS``. For another corner, override the parameters from
+the table below.
 
 .. code-block:: systemverilog
 
@@ -849,10 +858,10 @@ peak_model, at most 25 mV).
 The parameters that the model bench fitted at each corner in the CI run
 named under Electrical characteristics, with the core extracted. The
 detector's figures serve both input ends. In that run the model's wake-up
-agreed with the transistors' within 4.09 % at tt, 9.11 % at slow and 0.08 %
-at fast (limit 10 %), the model's pump current at 0.8 V held within 4.8,
-2.5 and 7.4 % of the circuit's, and its peak after an enable within 31.4,
-46.9 and 15.8 mV (limit 25 mV, missed at tt and slow, see Unmet rows).
+agreed with the transistors' within 0.05 % at tt, 9.55 % at slow and 0.07 %
+at fast (limit 10 %), the model's pump current at 0.8 V held within 5.0,
+2.5 and 7.4 % of the circuit's, and its peak after an enable within 28.0,
+35.8 and 12.1 mV (limit 25 mV, missed at tt and slow, see Unmet rows).
 
 .. list-table::
    :header-rows: 1
@@ -866,17 +875,17 @@ at fast (limit 10 %), the model's pump current at 0.8 V held within 4.8,
      - 29.9 / 69.1
      - 51.5 / 81.5
    * - ISAT_LO / ISAT_HI (uA)
-     - 37.2 / 138.4
-     - 18.2 / 112.3
-     - 58.1 / 158.1
+     - 38.1 / 140.9
+     - 18.9 / 115.2
+     - 59.4 / 160.8
    * - VOC_LO / VOC_HI (V)
-     - 1.134 / 1.556
-     - 1.142 / 1.568
-     - 1.121 / 1.535
+     - 1.135 / 1.558
+     - 1.144 / 1.571
+     - 1.122 / 1.536
    * - ROUT_LO / ROUT_HI (kOhm)
-     - 5.33 / 4.41
-     - 10.61 / 5.51
-     - 3.85 / 3.80
+     - 5.23 / 4.35
+     - 10.34 / 5.40
+     - 3.76 / 3.75
    * - IQ (uA)
      - 1.23
      - 0.85
@@ -884,7 +893,7 @@ at fast (limit 10 %), the model's pump current at 0.8 V held within 4.8,
    * - V_TRIP (V)
      - 1.0013
      - 1.0020
-     - 1.0029
+     - 1.0030
    * - V_HYST (mV)
      - 12.6
      - 11.4
@@ -894,21 +903,21 @@ at fast (limit 10 %), the model's pump current at 0.8 V held within 4.8,
      - 52.5
      - 38.1
    * - DELAY_FALL (ns)
-     - 124.2
+     - 124.1
      - 182.7
      - 76.2
    * - T_START (ns)
      - 820
-     - 1209
+     - 1208
      - 697
    * - T_HOLD (ns)
      - 689
-     - 1027
+     - 1026
      - 582
    * - T_SOFT_LO / T_SOFT_HI (ns)
-     - 250 / 173
-     - 365 / 230
-     - 202 / 151
+     - 257 / 180
+     - 385 / 246
+     - 209 / 156
    * - C_OUT (pF)
      - 100.0
      - 110.0
@@ -973,12 +982,11 @@ section on power-good timing gives.
 Unmet rows and open items
 -------------------------
 
-Two rows miss their limits and stay listed in ``signoff/pending``, which CI
-prints: the binding power-down row since the starter joined the macro, and
-one row of the project's own. The planted fault on the header's gate is
-listed with them, because the row that catches it fails without it too. The
-gate-oxide row (vox) was met by the fourth attempt that the design notes
-record.
+One row of the project's own misses its limit and stays listed in
+``signoff/pending``, which CI prints. The gate-oxide row (vox) was met by the
+fourth attempt that the design notes record, and the power-down row
+(pd_current) once the starter's booster was cut from VIN in power-down
+(design notes, Starter in power-down).
 
 .. list-table::
    :header-rows: 1
@@ -987,13 +995,9 @@ record.
      - limit
      - best figure
      - where
-   * - pd_current, input current in power-down, output unloaded
-     - at most 250 nA
-     - 672 nA at fast (127 nA before the starter)
-     - powerdown bench, 0.9 V, 85 C
    * - peak_model, the model's peak after an enable against the circuit's
      - at most 25 mV
-     - 11.9 mV at fast; 27.8 mV at tt and 35.8 mV at slow (run of a912eaf)
+     - 12.1 mV at fast; 28.0 mV at tt and 35.8 mV at slow (run of ed867da)
      - enable below the lockout, 0.9 V, no load (model bench)
 
 The pump at the ss, 0 C, 0.65 V crossing with bcs passives now meets its
@@ -1006,8 +1010,11 @@ These figures hold no row:
 - The detector draws 2.14 uA from VOUT at fast, over the 2 uA of the
   architecture's budget. Its bias follows the rhigh resistance and the PMOS
   threshold, and is sized for the loop delay at slow.
-- In power-down the starter's booster tops rest at VIN, so VIN charges the
-  empty output through the starter's second stage (0.56 V at 20 us). That is
-  most of the power-down current above.
+- The starter's gate stress at 0.67 V and slow is 1.332 V, over 1.32 V; on a
+  rising input it runs up to 0.662 V at slow (section Cold start below
+  0.65 V).
+- In power-down the starter draws about 65 nA of the input current at
+  fast, mostly through its transfer-gate latches and second-stage charge
+  switches (design notes, Starter in power-down).
 - Efficiency is under 25 % below about 2 uA of load at tt (see the curves).
   The stretch row holds only 0.65 V and 5 uA.

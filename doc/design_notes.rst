@@ -1330,8 +1330,24 @@ at fast and the starter deck, on copies of the tree:
 Kept: the tops are held low by 0.5 um NMOS on VSWLOW, and each side of the
 booster, its NMOS and PMOS, draws from VIN through an 8 um PMOS whose gate is
 VSWLOW (BSA, BSB), so it is cut while VSW is off. In power-down at fast the
-starter then draws 0.07 uA, mostly the transfer-gate latches and the second
-stage's charge switches into their floating tops, and the macro 192 nA.
+macro then draws 192 nA, of which the starter takes about 65 nA (the rest of
+the macro drew 126 nA in the split run above). In that run the largest of
+the starter's other paths were the transfer-gate latches (12 nA each side),
+the second stage's charge switches into their floating tops (12 nA each)
+and the cut PMOS themselves (4 nA each).
+
+Above the monitor's trip the booster's tops now stay near 0 V once VSW is
+up: released from the hold, neither the cross-coupled NMOS nor the PMOS
+(whose gates are the idle, high transfer gates) recharges them until the
+first plate edge. The charge switches are then off while the starter rests,
+and one of the second stage's tops follows the output through its transfer
+switch (1.064 V with the output at 1.064 V, the other top at 0.64 V, in a
+copy of the wakeup deck at tt and 0.9 V that wrote those nodes). The starter's highest node through a start from 0 V (rows
+starter_idle and starter_idle_high) rose from 0.836 to 1.01 V to 0.975 to
+1.02 V at 0.65 V and from 0.866 to 1.06 V to 1.06 to 1.07 V at 0.9 V (CI
+runs of a912eaf and ed867da): the output's own level, not a run of the
+starter. The cold-start rows, which need the booster to start from 0 V, are
+met in the run of ed867da.
 
 With the tops held low the booster's wells (WELLBA, WELLBB) are charged from
 VIN alone at power-up, and in the starter deck, whose VIN rises in about
@@ -1375,16 +1391,34 @@ over every starter device:
      - 1.26 V
      - 1.21 V
    * - starter_fwd_bias, worst of 0.50 and 0.63 V
-     - 0.275 V
-     - 0.300 V (0.2996)
-     - 0.246 V
+     - 0.271 V
+     - 0.288 V
+     - 0.221 V
+   * - starter_vox at 0.67 V
+     - 1.297 V
+     - 1.332 V
+     - 1.294 V
+   * - starter_fwd_bias at 0.67 V
+     - 0.283 V
+     - 0.3003 V
+     - 0.235 V
+
+The rows at 0.50 and 0.63 V come from the CI run of ed867da (at a912eaf the
+slow forward bias was 0.2996 V, before the booster's well switches were
+widened). The 0.67 V lines come from ``signoff sim signoff/hoswake.toml
+starter --corner C --at vdd=0.67`` on the same tree, outside CI.
 
 At 0.63 V the tops of the second stage reach about 1.9 V, the highest node of
 the macro. The handover deck shows where the starter actually runs: at slow,
 with the input ramped at 15 mV/us, the monitor gave the output to the starter
 at 0.564 V on the way down and back to the doubler at 0.662 V on the way up,
-because its comparator takes about 3 us at slow. The starter's stress above
-0.63 V during that late handover was not measured.
+because its comparator takes about 3 us at slow. At 0.67 V and slow the
+starter's gate stress is 1.332 V, 12 mV over the 1.32 V that the rows hold
+at 0.50 and 0.63 V, and its forward bias 0.3003 V. No row binds the starter
+above 0.63 V; on a rising input the starter can run there for the 3 us of the
+monitor's lag. A faster monitor comparator at slow, or a second-stage
+plate drive that stops rising above 0.63 V, would close it; neither was
+built.
 
 Simulator options
 ~~~~~~~~~~~~~~~~~
@@ -1415,11 +1449,78 @@ cut (3 pF capacitors, 32 um header) gave 5.0 uA at ss_cold_bcs and 0.50 V,
 with vox at most 1.23 V and forward bias at most 0.28 V. The present starter
 was not run at the crossings.
 
-``make cold-sweep`` was started once beside a CI run, at nice 19. None of
-the six regulation runs at 0.45 V (tt, slow and fast, no load and 1 uA)
-finished within signoff's 20 minutes, so they gave no figure, and the handover
-sweep (six corners, 12 us and 0.5 us ramps) was stopped before it finished to
-free the machine. Neither has a result yet.
+``make cold-sweep`` ran on the tree of commit e5b3cbd (the same circuits and
+cold-start decks as the CI run that the README names), with the core
+extracted. Its regulation part holds the input at 0.45 V, below the
+specified range, from a charged output:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, load
+     - mean (V)
+     - ripple (mV)
+     - PGOOD
+     - input current (uA)
+   * - tt, 0 and 1 uA
+     - 0.997, 0.995
+     - 19.6, 20.8
+     - high from 5.4 and 5.7 us, no drop
+     - 8.7, 12.4
+   * - fast, 0 and 1 uA
+     - 0.994, 0.992
+     - 26.8, 27.4
+     - high from 4.1 and 4.2 us, no drop
+     - 19.8, 26.5
+   * - slow, 0 and 1 uA
+     - 0.957, 0.880
+     - 46.8, 27.5
+     - never high in 12 us
+     - 8.9, 9.4
+
+At slow the starter cannot hold the output at 0.45 V: from 1.0 V the mean over
+8 to 12 us is 0.957 V with no load and 0.880 V at 1 uA, still falling, and
+PGOOD does not rise. The cold start's range ends at 0.50 V, where the same
+deck meets its rows at every corner.
+
+The handover part ramps the input from 0.68 to 0.50 V and back at 1 uA, over
+12 us (the row's ramp, 15 mV/us) and over 0.5 us (360 mV/us), at tt, slow,
+fast and the crossings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - lowest output, 12 us ramp (V)
+     - trips down and up, 12 us ramp (V)
+     - lowest output, 0.5 us ramp (V)
+   * - tt
+     - 0.984
+     - 0.574, 0.652
+     - 0.916
+   * - slow
+     - 0.980
+     - 0.564, 0.662
+     - 0.960
+   * - fast, ff_hot_low
+     - 0.975
+     - 0.584, 0.643
+     - 0.975
+   * - ss_cold_bcs
+     - 0.979
+     - 0.571, 0.654
+     - 0.958
+   * - ff_hot_wcs
+     - 0.977
+     - 0.584, 0.647
+     - 0.977
+
+fast and ff_hot_low give the same figures, because the deck sets the input
+itself. Every 12 us ramp stays above 0.95 V. On the 0.5 us ramp the input
+is at 0.50 V before the monitor has tripped, and the output falls to
+0.916 V at tt before the starter takes over, 1.2 us after the ramp began. No
+row binds such a step; the datasheet gives the slew limit that the row's
+ramp covers.
 
 Layout of the core
 ------------------
@@ -2218,14 +2319,92 @@ enable and wake-up runs of their own benches, because no bench takes
 another's results, and its two pump runs at 0.9 V are the largest single
 item.
 
-With the cold start in place the clean-clone CI run that the README names
-took 223.7 CPU-minutes, against 160. The budget is not met. The new benches
-add about 60 to 70, estimated from run times CPU-minutes (cold regulation in six runs, the cold wake in
-three, the handover, the starter deck in six runs, the 0.9 V start of the
-wakeup deck in three, the monitor, the rest leakage and the monitor's
-fault), and the benches that ramp or start the macro got slower, because
-the starter now runs wherever the input passes below the monitor's trip (the
-modes deck's ramp from 0 V) and its ring switches at 5 to 49 MHz beside the
-main one. The cold-start decks run with a 2 ns step limit. The same limit on
-the wakeup deck's 0.9 V start stopped with a too small timestep at tt, so
-that start runs at 0.5 ns.
+With the cold start in place the budget is 160 CPU-minutes, and it is not
+met. The clean-clone CI run of a912eaf took 223.7 CPU-minutes. The run that
+the README now names, on ed867da, took 349.6 CPU-minutes (user 347.8,
+system 1.8) and 46.7 minutes on 8 cores. Most of the rise is the machine,
+not the change: the regulation deck at tt, 0.65 V and 5 uA took 7.1
+CPU-minutes alone on the machine after that run, against 5.7 earlier the
+same day beside other runs. The summed wall time of each bench's runs in the
+run of ed867da (its total, 370.7 minutes, is above the CPU time, because
+the model bench runs two simulations at once beside the others):
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - summed wall time (min)
+   * - model (its own simulations)
+     - 30
+     - 89.2
+   * - regulation
+     - 13
+     - 55.7
+   * - modes
+     - 3
+     - 47.9
+   * - wakeup (0.65 V, and 0.9 V for starter_idle_high)
+     - 6
+     - 37.7
+   * - cold_regulation
+     - 6
+     - 21.7
+   * - pump
+     - 3
+     - 21.2
+   * - pgood_hold
+     - 3
+     - 16.6
+   * - starter
+     - 6
+     - 16.1
+   * - cold_wake
+     - 3
+     - 16.1
+   * - enable
+     - 6
+     - 13.2
+   * - droop, handover, nonoverlap, taper, ring, detector, detector_start,
+       vinmon, powerdown, rest, faults
+     - 28 and the faults
+     - 35.3
+
+The macro benches above 0.65 V got slower with the starter in place even
+where it rests: the regulation deck at tt, 0.65 V and 5 uA took 5.7
+CPU-minutes with the starter and 3.8 with its instance removed from a copy
+of the tree (both beside other runs), about what its 118 MOS add to the 147
+of the other blocks. The attempts on the CPU time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - result
+     - kept
+   * - reltol 1e-3 in the regulation deck
+     - 28 to 38 % less time, figures within 1.0 mV of ripple where they
+       ran, but a time step too small at 0.9 V and 5 uA at every corner
+     - no
+   * - as above with itl4 = 100, and reltol 5e-4
+     - the same failure at fast and slow (1e-3) and at tt (5e-4)
+     - no
+   * - the modes deck's input ramp at a 2 ns step limit
+     - 9 % less time for the deck at tt, where ramp_vout_v moved 0.4 mV
+       and rewake_us and plates_off_v not at all against the same tree at
+       0.5 ns; at slow and fast it was compared only with a run whose
+       starter still had the well capacitors (3.2 mV at most)
+     - yes
+   * - the wakeup deck's 0.9 V start at a 1 ns step limit (2 ns stopped
+       with a time step too small at tt)
+     - 13 % less time at tt, where starter_peak_v and vout_final_v moved
+       0.05 mV and t_wake_us not at all against the same tree at 0.5 ns
+     - yes
+
+What is left are the duplicates of the model bench, which by the plan takes
+its block runs in its own run: its wake-up repeats the wakeup deck at
+0.65 V (23 to 30 minutes over three corners), its enable runs repeat the
+enable deck's six, and its pump runs at 0.65 and 0.9 V overlap the pump
+deck. Reading the enable and pump rows from the model bench's runs would
+save about 20 CPU-minutes; it was not done. On a 2-core machine the run of
+ed867da would take about three hours, past CI's 120 minutes.

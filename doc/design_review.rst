@@ -7,9 +7,12 @@ transistor-level cut found five more, a review of the drawn core found
 three, a review of the finished specification found five, and a review of
 the cold-start plan found five more (C1 to C5). One more row (V1) comes from
 reading the regulation figures. Each finding is listed with its failing
-case, the fix in this design, the bench or run that shows it and the figure
-that run gives today. Figures come from the CI run named in the README, with
-the core extracted, unless the table says otherwise.
+case, the fix in this design, the bench or run that shows it and a figure
+from that bench. The figures of C1 to C5, R2 and G3 come from the CI run
+named in the README (ed867da), with the core extracted. The other rows give
+the figure of the CI run that was current when the row was last edited,
+unless the table names another; they were not refreshed from the README's
+run.
 
 Findings
 --------
@@ -40,8 +43,8 @@ Findings
      - PMOS header on VSW whose gate ENB comes from a VCTL inverter, 0.42 V
        beyond cut-off at fast; NMOS on ENB hold PH1 and PH2 low.
      - powerdown bench at fast, row pd_current
-     - 127.1 nA from VIN, most of it charging the empty output through the
-       start-up clamps; 14.8 nA from VCTL; plates at 1.8 uV
+     - 192 nA from VIN at fast, about 65 nA of it in the starter (design
+       notes, Starter in power-down); 14.9 nA from VCTL; plates at 2.0 uV
    * - R3
      - A line through the open-circuit voltage and the short-circuit slope
        misses the pump current near 1 V.
@@ -217,7 +220,7 @@ Review of the first cut
        a threshold, and plates held at a defined level in power-down were not
        built.
      - powerdown bench at fast, row pd_current
-     - 127.1 nA at fast, met
+     - 192 nA at fast with the starter in place, met
    * - H1
      - EN rising on a charged output pumped blind through the detector's
        start hold: 1.267 V at fast and 0.9 V, 1.141 V at tt after EN was low
@@ -322,7 +325,7 @@ changed for each. Figures come from the CI run that the README names.
      - vinmon bench, row vinmon_start_low (start at 0.9 V and the power-down
        after it); wakeup bench at 0.65 and 0.9 V, rows starter_idle and
        starter_idle_high
-     - LOWIN at most 12 mV through the start and power-down at 0.9 V; starter_idle 0.836 to 1.01 V at 0.65 V and 0.866 to 1.06 V at 0.9 V, met
+     - LOWIN at most 12 mV through the start and power-down at 0.9 V; starter_idle 0.975 to 1.02 V at 0.65 V and 1.06 to 1.07 V at 0.9 V (the second stage's tops follow the output while the starter rests), met
    * - C2
      - Start at ss, 0 C, 0.50 V and 1 uA. The doubler's transfer PMOS has
        88 mV of drive and gives about 2 uA, short of the 3.6 uA drawn once
@@ -333,7 +336,7 @@ changed for each. Figures come from the CI run that the README names.
        at 0.50 V), so the starter and not the doubler lifts the output
        from 0 V.
      - wakeup deck at 0.50 V and 1 uA, row cold_wake_us
-     - cold wake 7.44, 19.4 and 4.94 us at tt, slow and fast, met
+     - cold wake 7.44, 19.7 and 4.94 us at tt, slow and fast, met
    * - C3
      - Regulation by the starter at slow and 0.50 V. 4 uA less 3.6 uA of load,
        detector and monitor leaves 0.4 uA, a burst lasts 2.5 to 3.8 us and
@@ -345,7 +348,7 @@ changed for each. Figures come from the CI run that the README names.
        flying capacitors, 48 um header).
      - starter bench, row starter_iout; cold_regulation bench, rows
        cold_pgood_drops, cold_vout_mean_v and cold_ripple_mv
-     - starter 8.31 uA at slow, 0.50 V; no PGOOD drop, mean 0.998 to 1.01 V, ripple at most 43.4 mV, met
+     - starter 8.30 uA at slow, 0.50 V; no PGOOD drop, mean 0.998 to 1.01 V, ripple at most 43.2 mV, met
    * - C4
      - EN rises on a charged output. With one detector output, the monitor
        and the level shifter cannot see a hold that stops the ring with TRIP
@@ -364,4 +367,5 @@ changed for each. Figures come from the CI run that the README names.
        2 ns step limits on the cold-start decks, and the long sweeps as make
        targets (``make cold-sweep``).
      - the CI run that the README names
-     - 223.7 CPU-minutes against 160, not met
+     - 349.6 CPU-minutes against 160, not met (223.7 in the run of a912eaf;
+       the machine ran slower, see the design notes, CI time)

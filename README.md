@@ -30,11 +30,12 @@ also starts and regulates from a 0.50 V rail.
 
 ## Results
 
-The figures were made by `.ci/run` on a clean clone of commit a912eaf, with
+The figures were made by `.ci/run` on a clean clone of commit ed867da, with
 HOME empty and PATH reduced to the system directories (the `signoff run` of
 each configuration inside it, read from its `spec/values.csv`). It took
-30.0 minutes on 8 cores and 223.7 CPU-minutes (user 222.5, system 1.2),
-against a budget of 160 with the cold start, which it misses. Corners are tt (0.75 V, 27 C), slow (ss, 0.65 V,
+46.7 minutes on 8 cores and 349.6 CPU-minutes (user 347.8, system 1.8),
+against a budget of 160 with the cold start, which it misses (design notes,
+CI time). Corners are tt (0.75 V, 27 C), slow (ss, 0.65 V,
 0 C, wcs passives) and fast (ff, 0.9 V, 85 C, bcs passives). Where a row
 runs at several input and load points, the worst figure of each corner is
 given, or the range for a row with two limits. The source column says
@@ -47,21 +48,21 @@ times its own slow and fast Liberty corners.
 
 | row | limit | tt | slow | fast | source | status |
 |---|---|---|---|---|---|---|
-| vout_mean (V) | 0.95 to 1.05 | 1.000 to 1.02 | 0.997 to 1.02 | 0.996 to 1.02 | extracted | met |
+| vout_mean (V) | 0.95 to 1.05 | 1.00 to 1.02 | 0.997 to 1.02 | 0.996 to 1.02 | extracted | met |
 | ripple (mV) | at most 100 | 85.3 | 86.3 | 98.2 | extracted | met |
 | wakeup (us) | at most 20 | 5.94 | 10.4 | 4.44 | extracted | met |
-| pd_current (nA) | at most 250 | | | 672 | extracted | missed, pending |
-| iq (uA) | at most 12 | 3.66 | | | extracted | met |
+| pd_current (nA) | at most 250 | | | 192 | extracted | met |
+| iq (uA) | at most 12 | 3.64 | | | extracted | met |
 | efficiency (%), stretch | at least 25 | 42.1 | | | extracted | met |
-| droop (mV), stretch | at most 50 | 35.8 | 21.5 | 48.9 | extracted | met |
+| droop (mV), stretch | at most 50 | 35.8 | 21.5 | 48.8 | extracted | met |
 | function_tt (V) | 0.95 to 1.05 | 1.00 | | | extracted | met |
 | function (V) | 0.95 to 1.05 | 1.00 | 0.999 | 0.994 | extracted | met |
 | startup (V) | at least 0.95 | 1.00 | 1.00 | 1.00 | extracted | met |
-| model_agreement (%) | at most 10 | 0.053 | 9.55 | 0.075 | model, extracted | met |
+| model_agreement (%) | at most 10 | 0.0528 | 9.55 | 0.0661 | model, extracted | met |
 | logic_bench (failures) | at most 0 | 0 | | | RTL with the model | met |
 | logic_reset (unknown outputs) | at most 0 | 0 | | | RTL | met |
 | flow_setup_slack (ns) | at least 0 | 4.63 | | | routed, slow and fast Liberty | met |
-| flow_hold_slack (ns) | at least 0 | 0.099 | | | routed, slow and fast Liberty | met |
+| flow_hold_slack (ns) | at least 0 | 0.0990 | | | routed, slow and fast Liberty | met |
 | flow_violations | at most 0 | 0 | | | routed | met |
 
 The project adds rows of its own for the block budgets of the architecture,
@@ -74,19 +75,19 @@ the model's pump and peak.
 | det_false_high (ns) | at most 0 | 0 | 0 | 0 | extracted | met |
 | vout_peak_enable (V) | at most 1.10 | 1.07 | 1.05 | 1.08 | extracted | met |
 | pump_model (%) | at most 10 | 4.96 | 2.48 | 7.39 | model, extracted | met |
-| peak_model (mV) | at most 25 | 27.8 | 35.8 | 11.9 | model, extracted | missed at tt and slow, pending |
+| peak_model (mV) | at most 25 | 28.0 | 35.8 | 12.1 | model, extracted | missed at tt and slow, pending |
 | fwd_bias (V) | at most 0.3 | 0.246 | 0.250 | 0.251 | extracted | met |
 | vox (V) | at most 1.32 | 1.24 | 1.22 | 1.26 | extracted | met |
 | ring_frequency (MHz) | at least 25 | | 29.9 | | schematic | met |
 | dead_time (%) | at most 5 | 1.44 | 3.31 | 0.755 | schematic | met |
 | vsw_droop (mV) | at most 30 | 10.5 | 1.75 | 21.1 | extracted | met |
 | stop_phase (%) | at least 90 | 95.4 | 90.3 | 98.2 | schematic | met |
-| dead_positive (ns) | at least 0 | 0.256 | 1.11 | 0.093 | schematic | met |
+| dead_positive (ns) | at least 0 | 0.256 | 1.11 | 0.0926 | schematic | met |
 | pgood_hold (drops) | at most 0 | 0 | 0 | 0 | extracted | met |
 | ring_rest (V) | at most 0.05 | 3.5e-07 | 4.9e-08 | 8.7e-06 | schematic | met |
-| plates_off (V) | at most 0.05 | 2.3e-06 | 1.4e-07 | 1.0e-04 | extracted | met |
-| modes_plates (V) | at most 0.05 | 2.4e-04 | 1.8e-03 | 1.5e-04 | extracted | met |
-| modes_rewake (us) | at most 20 | 2.02 | 3.47 | 1.63 | extracted | met |
+| plates_off (V) | at most 0.05 | 2.2e-08 | 1.5e-09 | 2.0e-06 | extracted | met |
+| modes_plates (V) | at most 0.05 | 2.4e-04 | 1.6e-03 | 1.5e-04 | extracted | met |
+| modes_rewake (us) | at most 20 | 2.02 | 3.48 | 1.63 | extracted | met |
 | modes_ramp (V) | 0.95 to 1.05 | 1.03 | 1.00 | 1.01 | extracted | met |
 
 Rows of the cold start below the monitor's trip, with the input monitor
@@ -94,28 +95,28 @@ and the starter on their schematics:
 
 | row | limit | tt | slow | fast | source | status |
 |---|---|---|---|---|---|---|
-| cold_wake_us (us) | at most 60 | 7.44 | 19.4 | 4.94 | extracted | met |
-| cold_vout_mean_v (V) | 0.95 to 1.05 | 1.00 to 1.01 | 0.998 to 1.00 | 1.00 to 1.00 | extracted | met |
-| cold_ripple_mv (mV) | at most 100 | 35.7 | 22.7 | 43.4 | extracted | met |
+| cold_wake_us (us) | at most 60 | 7.44 | 19.7 | 4.94 | extracted | met |
+| cold_vout_mean_v (V) | 0.95 to 1.05 | 1.00 to 1.01 | 0.998 to 1.00 | 1.00 | extracted | met |
+| cold_ripple_mv (mV) | at most 100 | 35.5 | 22.8 | 43.2 | extracted | met |
 | cold_pgood_drops | at most 0 | 0 | 0 | 0 | extracted | met |
 | handover_min_v (V) | at least 0.95 | | 0.980 | | extracted | met |
-| rest_leak (uA) | at most 0.5 | 6.3e-04 | 2.8e-05 | 0.036 | extracted | met |
-| starter_iout (uA) | at least 6.6 | 25.3 | 8.31 | 38.6 | schematic | met |
+| rest_leak (uA) | at most 0.5 | 6.3e-04 | 2.8e-05 | 0.0358 | extracted | met |
+| starter_iout (uA) | at least 6.6 | 25.1 | 8.30 | 38.3 | schematic | met |
 | starter_vox (V) | at most 1.32 | 1.22 | 1.26 | 1.21 | schematic | met |
-| starter_fwd_bias (V) | at most 0.3 | 0.275 | 0.300 | 0.246 | schematic | met |
-| starter_idle (V) | at most 1.1 | 0.892 | 0.836 | 1.01 | extracted | met |
-| starter_idle_high (V) | at most 1.1 | 0.926 | 0.866 | 1.06 | extracted | met |
+| starter_fwd_bias (V) | at most 0.3 | 0.271 | 0.288 | 0.221 | schematic | met |
+| starter_idle (V) | at most 1.1 | 1.02 | 0.975 | 1.02 | extracted | met |
+| starter_idle_high (V) | at most 1.1 | 1.06 | 1.06 | 1.07 | extracted | met |
 | vinmon_trip_rise (V) | 0.57 to 0.63 | 0.608 | 0.607 | 0.609 | schematic | met |
 | vinmon_trip_fall (V) | 0.57 to 0.63 | 0.592 | 0.593 | 0.592 | schematic | met |
 | vinmon_hysteresis (mV) | 10 to 25 | 15.2 | 14.4 | 17.4 | schematic | met |
-| vinmon_start_low (V) | at most 0.1 | 0.010 | 0.012 | 8.1e-03 | schematic | met |
-| vinmon_current (uA) | at most 0.3 | 0.112 | 0.077 | 0.197 | schematic | met |
+| vinmon_start_low (V) | at most 0.1 | 0.0104 | 0.0119 | 8.1e-03 | schematic | met |
+| vinmon_current (uA) | at most 0.3 | 0.112 | 0.0774 | 0.197 | schematic | met |
 
 The cold rows run at 0.50 V (cold_wake_us at 1 uA, the others at no load
 and 1 uA), handover_min_v at slow alone, starter_iout at 0.50 V,
 starter_vox and starter_fwd_bias at 0.50 and 0.63 V, and the monitor's rows
 on their own input ramps. The efficiency at 0.50 V and 1 uA is printed by
-the cold_regulation bench and bound by no row: 21.8 % at tt, 23.9 % at slow and 11.2 % at fast.
+the cold_regulation bench and bound by no row: 21.8 % at tt, 25.2 % at slow and 11.2 % at fast.
 
 The rows of the drawn core, from `signoff run signoff/core.toml`:
 
@@ -127,8 +128,8 @@ vox is met since phase 2 rests high, VSW rises softly after EN and the plate
 drivers rise at half their former speed (design notes, First plate edge
 after rest). That costs margin at fast, 0.9 V: the ripple at 5 uA rose from
 87.0 to 97.4 mV and the droop from 42.1 to 48.8 mV, both still met.
-The model's peak after an enable below the lockout no longer follows the
-circuit at tt and slow (peak_model 31.4 and 46.9 mV against 25 mV); it is on
+The model's peak after an enable below the lockout does not follow the
+circuit at tt and slow (peak_model 28.0 and 35.8 mV against 25 mV); it is on
 the pending list with its reason.
 
 Outside CI, `make crossings` runs the ring, nonoverlap, taper, pump and
@@ -161,7 +162,7 @@ power-good timing, the input capacitor, the model and typical curves.
 `model/hoswake.sv` (module `hoswake`) has the pins VIN, VOUT and VREF as
 reals, EN and TRIP as logic, and a real load current ILOAD. Its parameters
 are given at 0.65 V and 0.9 V in (suffixes `_LO` and `_HI`) and are linear in
-VIN between. The defaults are the typical corner, and `model/hoswake_params.svh`
+VIN between. The defaults are the typical corner of the CI run of 89d5cd6, and `model/hoswake_params.svh`
 holds the same set as a macro for an instance's parameter list. PGOOD comes
 from `rtl/pgood_ctrl.sv` on the 4 MHz control clock, as in
 `model/hoswake_harness.sv`, which the model's wake-up, enable and
@@ -240,10 +241,10 @@ and wake-up measurement, then `signoff run` on each configuration in
 `.ci/run` installs what the tests need (make, and pytest and numpy from the
 distribution's packages for `/usr/bin/python3`) and calls `make test` after a
 clean build, which draws the core. It passes with an empty HOME and PATH
-reduced to the system directories. The CI run named above took 17.6
-minutes on 8 cores and 117.5 CPU-minutes; the design notes (section CI time)
-give where the time goes. A 2-core machine takes about four times the wall
-time, within CI's 120 minutes.
+reduced to the system directories. The CI run named above took 46.7
+minutes on 8 cores and 349.6 CPU-minutes; the design notes (section CI time)
+give where the time goes. At that cost a 2-core machine would need about
+three hours, past CI's 120 minutes.
 
 | target | does |
 |---|---|
@@ -262,14 +263,13 @@ time, within CI's 120 minutes.
 `signoff` is the project's sign-off tool and must be installed to run the
 tests. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 In the CI run named above, `signoff/core.toml` gave SIGNOFF PASS and
-`signoff/hoswake.toml` SIGNOFF OPEN: the items that fail, pd_current at fast
-since the starter joined the macro, peak_model and the planted fault on the
-power gate's polarity (its row fails without it), are listed in
-`signoff/pending`, which CI prints after the verdicts. The list also names
-the model's starter and monitor, which are not built yet. Four planted
-faults are caught: the divider tap (LVS of the core), a ring stage's length
-(ring_frequency), the controller's low count (logic_bench) and the input
-monitor's swapped pair (vinmon_start_low).
+`signoff/hoswake.toml` SIGNOFF OPEN: the one item that fails, peak_model, is
+listed in `signoff/pending`, which CI prints after the verdicts. The list
+also names the model's starter and monitor, which are not built yet. Five
+planted faults are caught: the divider tap (LVS of the core), the power
+gate's polarity (pd_current), a ring stage's length (ring_frequency), the
+controller's low count (logic_bench) and the input monitor's swapped pair
+(vinmon_start_low).
 
 ## Documents
 

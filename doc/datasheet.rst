@@ -998,7 +998,8 @@ fourth attempt that the design notes record, and the power-down row
    * - peak_model, the model's peak after an enable against the circuit's
      - at most 25 mV
      - 12.1 mV at fast; 28.0 mV at tt and 35.8 mV at slow (run of ed867da)
-     - enable below the lockout, 0.9 V, no load (model bench)
+     - enable below the lockout at tt, above it at slow, 0.9 V, no load
+       (model bench)
 
 The pump at the ss, 0 C, 0.65 V crossing with bcs passives now meets its
 12 uA budget with 38 x 38 um flying capacitors: 13.3 uA at 0.99 V

@@ -2060,6 +2060,12 @@ Where the circuit's output stands when its comparator starts decides the
 figure, and the model has no term for the comparator's start. The enable
 above the lockout agreed within 6.3 mV at slow.
 
+With the starter in the macro the cases moved. In the CI run of ed867da the
+worst case at slow is the enable above the lockout (circuit 1.019 V, model
+1.055 V, 35.8 mV), while below the lockout the two agree within 1.4 mV; at
+tt the worst is below the lockout (circuit 1.035 V, model 1.063 V, 28.0 mV).
+The cause at slow was not traced in that run.
+
 Planted faults
 --------------
 

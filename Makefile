@@ -61,13 +61,15 @@ starter-deck:
 	$(PYTHON) benches/starter_deck.py
 
 # below the monitor's trip: 0.45 V held, and the input stepped through the
-# trips, at every corner, outside CI. a missed figure does not stop the
-# handover sweep
+# trips, at every corner, outside CI. both parts run, and a miss in either
+# fails the target
 cold-sweep: build
-	-signoff sim crossings/hoswake.toml cold_regulation --corner tt,slow,fast \
-	  --at vdd=0.45 --at iload=0,1u -j 6 --out build/cold_sweep/regulation
+	status=0; \
+	signoff sim crossings/hoswake.toml cold_regulation --corner tt,slow,fast \
+	  --at vdd=0.45 --at iload=0,1u -j 6 --out build/cold_sweep/regulation || status=1; \
 	signoff sim crossings/hoswake.toml handover --corner tt,slow,fast,$(CROSSINGS) \
-	  --at iload=1u --at ramp=12u,0.5u -j 8 --out build/cold_sweep/handover
+	  --at iload=1u --at ramp=12u,0.5u -j 8 --out build/cold_sweep/handover || status=1; \
+	exit $$status
 
 # input droop with 1 nF at VIN behind 1 and 10 kOhm, outside CI
 input-capacitor: build

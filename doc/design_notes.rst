@@ -1449,10 +1449,12 @@ cut (3 pF capacitors, 32 um header) gave 5.0 uA at ss_cold_bcs and 0.50 V,
 with vox at most 1.23 V and forward bias at most 0.28 V. The present starter
 was not run at the crossings.
 
-``make cold-sweep`` ran on the tree of commit e5b3cbd (the same circuits and
+``make cold-sweep`` ran on the tree of commit d4b2758 (the same circuits and
 cold-start decks as the CI run that the README names), with the core
-extracted. Its regulation part holds the input at 0.45 V, below the
-specified range, from a charged output:
+extracted. Its regulation part stopped make on the missed figures at slow, so
+its handover part was run by hand with the target's own command. The
+regulation part holds the input at 0.45 V, below the specified range, from a
+charged output:
 
 .. list-table::
    :header-rows: 1

@@ -214,6 +214,9 @@ Recommended operating conditions
 EN and the controller's clock come from the VCTL domain. VCTL is above VIN
 at every corner, so EN drives the power gate without a level shifter.
 
+VCTL must be present whenever VIN is. With VCTL at 0 V the power gate is not
+held off, and VIN feeds the clock chain and the starter.
+
 Electrical characteristics
 --------------------------
 
@@ -283,14 +286,14 @@ estimated wire loads, "schematic" that the bench holds no drawn block.
      - mV
      - extracted, regulation
    * - upper trip
-     - output ramped through the trip at 1.5 mV/ns
+     - output ramped through the trips at 10 mV/us
      - 1.001
      - 1.001
      - 1.003
      - V
      - extracted, detector
    * - hysteresis
-     - as above
+     - as above; includes the comparator's delays at that rate
      - 11.4
      - 12.6
      - 18.0
@@ -318,7 +321,8 @@ estimated wire loads, "schematic" that the bench holds no drawn block.
      - us
      - extracted, wakeup
    * - re-wake time
-     - EN low within a burst, then high with VOUT drained, 0.65 V, 5 uA
+     - EN low within a burst for 5 us, then high with VOUT drained, 0.65 V,
+       5 uA; 1 us running mean within 3 %, PGOOD not counted
      - 1.63
      - 2.02
      - 3.48
@@ -333,14 +337,14 @@ estimated wire loads, "schematic" that the bench holds no drawn block.
      - V
      - extracted, enable
    * - detector delay to stop
-     - upper trip crossed to DET high
+     - upper trip crossed to DET high, on a 1.5 mV/ns ramp
      - 38.1
      - 45.5
      - 52.5
      - ns
      - extracted, detector
    * - detector delay to pump
-     - lower trip crossed to DET low
+     - lower trip crossed to DET low, on a 1.5 mV/ns ramp
      - 76.2
      - 124.1
      - 182.7
@@ -702,6 +706,10 @@ high sample, and falls once four samples in a row are low, after which the
 next high sample starts the count again. EN low resets the controller at
 once, and its release passes two flops.
 
+EN must be low while VCTL and the controller's clock come up, since EN low is
+the controller's only reset. With EN high from the start the flops start in
+any state, and PGOOD can be high while VOUT is still low.
+
 .. list-table::
    :header-rows: 1
 
@@ -862,6 +870,13 @@ agreed with the transistors' within 0.05 % at tt, 9.55 % at slow and 0.07 %
 at fast (limit 10 %), the model's pump current at 0.8 V held within 5.0,
 2.5 and 7.4 % of the circuit's, and its peak after an enable within 28.0,
 35.8 and 12.1 mV (limit 25 mV, missed at tt and slow, see Unmet rows).
+
+These figures hold for the model bench's conditions alone. The transistors
+take VIN through 10 Ohm. The wake-up runs at 0.65 V with the load a constant
+5 uA sink, which draws its 5 uA from an output at 0 V as well; the pump
+current is taken with VOUT held at 0.8 V, and the peak at 0.9 V with no load.
+No other input or load was compared, so the figures do not bound a load that
+fades as the output nears 0 V, as a domain's does.
 
 .. list-table::
    :header-rows: 1

@@ -128,9 +128,10 @@ vox is met since phase 2 rests high, VSW rises softly after EN and the plate
 drivers rise at half their former speed (design notes, First plate edge
 after rest). That costs margin at fast, 0.9 V: the ripple at 5 uA rose from
 87.0 to 97.4 mV and the droop from 42.1 to 48.8 mV, both still met.
-The model's peak after an enable below the lockout does not follow the
-circuit at tt and slow (peak_model 28.0 and 35.8 mV against 25 mV); it is on
-the pending list with its reason.
+The model's peak after an enable does not follow the circuit at tt, from
+the enable below the lockout, and at slow, from the enable above it
+(peak_model 28.0 and 35.8 mV against 25 mV); it is on the pending list with
+its reason.
 
 Outside CI, `make crossings` runs the ring, nonoverlap, taper, pump and
 detector benches at three crossings of the ranges; its figures are in the

@@ -1559,7 +1559,14 @@ rows, the divider array and the rails lie outside them.
 
 signoff's drc runs the kit's main deck and its maximal deck, whose rules
 include LU.b and the wide-line spacing rules, so no own script measures
-those. Both decks and LVS pass on the core.
+those. Both decks and LVS pass on the core. The main deck measures each
+wide-line rule between a metal and its own wide part with KLayout's shielding
+on, and so does not report a wide shape that lies too close to another wide
+shape. KLayout's separation check of each metal against its own wide part,
+shielding off, at the widths, spaces and runs of M1.e, M1.f, M2.e to M5.f and
+TM2.bR, was run once by hand on ``build/layout/core.gds``: it found the EN
+port's box 0.22 um above the VSS strap before the fix below and no case after
+it. That run is not part of CI.
 
 .. list-table::
    :header-rows: 1
@@ -1590,6 +1597,11 @@ those. Both decks and LVS pass on the core.
      - The kit's ntap1 PCell adds nBuLay, a buried layer that the
        detector's wells must not have.
      - The n-well ties are drawn by hand.
+   * - detector
+     - The EN port's box lay 0.22 um above the 0.5 um VSS strap over a
+       1.75 um run, under M2.e's 0.24 um, and the main deck's shielded check
+       did not report it.
+     - The box starts 0.1 um higher, 0.32 um off the strap.
 
 Extraction against the schematic
 --------------------------------

@@ -572,7 +572,8 @@ def draw(layout, cell):
 
     # origin at the lower left corner
     bbox = cell.dbbox()
-    ports["EN"] = pen.rect("m2", edge_x - 2.0, en_y - 1.0, edge_x + 0.12, en_y + 1.0)
+    # 0.32 um off the wide vss strap; M2.e needs 0.24
+    ports["EN"] = pen.rect("m2", edge_x - 2.0, en_y - 0.9, edge_x + 0.12, en_y + 1.0)
     ports["STOP"] = pen.rect("m2", edge_x - 2.0, y_stop - 1.0, edge_x + 0.12, y_stop + 1.0)
     shift = db.DTrans(db.DVector(-bbox.left, -bbox.bottom))
     cell.transform(shift)

@@ -223,8 +223,13 @@ DRC and LVS are signoff's, in `signoff run signoff/core.toml`. Its drc runs
 the kit's main deck and its maximal deck, whose rules include LU.b and the
 wide-line spacing rules (M1.e, M1.f, M2.e to M5.f, TM2.bR); in the CI run
 named above `build/signoff/core/drc/front.log` shows LU.b executed and
-`back.log` M1.e and TM2.bR, and the check found no violation. The project writes no script of its own for
-those rules.
+`back.log` M1.e and TM2.bR, and the check found no violation. The main deck
+measures each wide-line rule between a metal and its own wide part with
+KLayout's shielding on, so it does not report a wide shape that lies too close
+to another wide shape. The EN port's box, the one such case found in the
+core, lies 0.32 um off the 0.5 um VSS strap, over M2.e's 0.24 um. The project
+writes no script of its own for those rules; the design notes (section Layout
+of the core) say what was run by hand.
 
 ## Running
 

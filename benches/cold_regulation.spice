@@ -57,8 +57,8 @@ save vout vin xdut.lowin vsense#branch vctlsense#branch vloadsense#branch pgood0
 * the monitor's hold and the detector's start are over, and the output is
 * back at its trip, by 7 us at every corner, so the window opens at 8 us.
 * PGOOD first rises 5.2 to 8.6 us after EN, and its drops count from there.
-* a 2 ns step limit gave the ripple of a 0.5 ns run at tt and 1 uA in a third of the time
-tran 0.2n 12u 0 2n
+* 2 ns stopped on a time step too small at fast and 1 uA
+tran 0.2n 12u 0 1n
 
 meas tran vout_mean_v avg v(vout) from=8u to=12u
 meas tran vout_max max v(vout) from=8u to=12u

@@ -1429,10 +1429,23 @@ that start charged (see the failure above), and ngspice's fallback, a
 transient operating point, does not hold the ``.ic`` of the output. At 1 V a
 node draws 1 pA through it, about 1 nA over the macro.
 
-The cold-start decks and the wakeup deck's cold start run with a 2 ns step
-limit in place of 0.5 ns. At tt and 0.50 V the cold wake
-gave 8.1897 us against 8.1899 us, and cold regulation at 1 uA the same ripple
-(31.09 mV), in a third of the time.
+The wakeup deck's cold start runs with a 2 ns step limit and the cold
+regulation deck with 1 ns, in place of 0.5 ns. At tt and 0.50 V the cold
+wake gave 8.1897 us against 8.1899 us, and cold regulation at 1 uA the same
+ripple (31.09 mV) at 2 ns, in a third of the time. At 2 ns the cold
+regulation deck stopped with a time step too small at fast and 1 uA, 5.35 us
+in, once the EN port's box had moved 0.1 um (EN's extracted capacitance to
+VSS fell by 0.14 fF); at 1 ns all six runs ended (``signoff sim
+signoff/hoswake.toml cold_regulation --corner tt,slow,fast``), with the
+README's figures of the run of ed867da to three digits.
+
+The macro's decks are marginal at fast transitions. The wakeup deck's 0.9 V
+start at fast stopped at 866 ns, as READY released STOP and DET fell slowly
+through the ring's stop inverter, with the same moved box. Of six
+perturbations of that run (rshunt 0.9 and 1.1 TOhm, reltol 0.9 and
+1.1e-4, 10.1 and 9.9 fF on EN), the 1.1 TOhm one stopped too; itl4 = 50
+and trtol 10 did not help, and a 0.5 ns step limit ran it through. The
+deck at the extraction before the move ran through at 1 ns.
 
 Crossings and sweeps of the cold start
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -2418,8 +2431,9 @@ of the other blocks. The attempts on the CPU time:
    * - the wakeup deck's 0.9 V start at a 1 ns step limit (2 ns stopped
        with a time step too small at tt)
      - 13 % less time at tt, where starter_peak_v and vout_final_v moved
-       0.05 mV and t_wake_us not at all against the same tree at 0.5 ns
-     - yes
+       0.05 mV and t_wake_us not at all against the same tree at 0.5 ns;
+       later a time step too small at fast (see Simulator options)
+     - no
 
 What is left are the duplicates of the model bench, which by the plan takes
 its block runs in its own run: its wake-up repeats the wakeup deck at

@@ -364,8 +364,8 @@ changed for each. Figures come from the CI run that the README names.
      - serious
      - A CPU budget per stage (130, 160 and 180 CPU-minutes), a starter
        strong enough that the slow cold wake ends in tens of microseconds,
-       2 ns step limits on the cold-start decks, and the long sweeps as make
-       targets (``make cold-sweep``).
+       2 and 1 ns step limits on the cold-start decks, and the long sweeps
+       as make targets (``make cold-sweep``).
      - the CI run that the README names
      - 349.6 CPU-minutes against 160, not met (223.7 in the run of a912eaf;
        the machine ran slower, see the design notes, CI time)

@@ -1439,13 +1439,14 @@ VSS fell by 0.14 fF); at 1 ns all six runs ended (``signoff sim
 signoff/hoswake.toml cold_regulation --corner tt,slow,fast``), with the
 README's figures of the run of ed867da to three digits.
 
-The macro's decks are marginal at fast transitions. The wakeup deck's 0.9 V
-start at fast stopped at 866 ns, as READY released STOP and DET fell slowly
-through the ring's stop inverter, with the same moved box. Of six
-perturbations of that run (rshunt 0.9 and 1.1 TOhm, reltol 0.9 and
-1.1e-4, 10.1 and 9.9 fF on EN), the 1.1 TOhm one stopped too; itl4 = 50
-and trtol 10 did not help, and a 0.5 ns step limit ran it through. The
-deck at the extraction before the move ran through at 1 ns.
+The wakeup deck's 0.9 V start at fast, at a 1 ns step limit, stopped at
+866 ns with the same moved box, as READY released STOP and DET fell slowly
+through the ring's stop inverter. The run is marginal there: of six
+perturbations of it (rshunt 0.9 and 1.1 TOhm, reltol 0.9 and 1.1e-4, 10.1
+and 9.9 fF on EN) the 1.1 TOhm one stopped too, and itl4 = 50, trtol 10 and
+the default solver in place of KLU did not help. The extraction before the
+move ran through at 1 ns, and the moved one at 0.5 ns, which the row uses
+again. The cause inside the solver was not found.
 
 Crossings and sweeps of the cold start
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -2441,4 +2442,9 @@ its block runs in its own run: its wake-up repeats the wakeup deck at
 enable deck's six, and its pump runs at 0.65 and 0.9 V overlap the pump
 deck. Reading the enable and pump rows from the model bench's runs would
 save about 20 CPU-minutes; it was not done. On a 2-core machine the run of
-ed867da would take about three hours, past CI's 120 minutes.
+ed867da would take about three hours, past CI's 120 minutes. The CI run of
+7c28282, with cold regulation at 1 ns and the 0.9 V start at 0.5 ns, took
+323.1 CPU-minutes (user 321.6, system 1.6) and 42.7 minutes on 8 cores.
+Its worst figure of each row equals that of the run of dfc35d0 wherever that
+run gave one, and its cold rows and starter_idle_high agree with the
+README's table.
